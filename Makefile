@@ -1,0 +1,39 @@
+CONFIG := signoff/frolc.toml
+CORE_CELLS := frolc_coil frolc_cmsense frolc_core frolc_varactor frolc_bank frolc_nbias frolc_pbias frolc_buffer frolc_peakdet
+CORNERS := tt,ss_hot,ss_cold,ff_cold
+export TMPDIR := /tmp
+
+.PHONY: all logic test whole signoff sweep-bands sweep-trip clean
+
+all: logic
+
+# LOGIC
+logic: build/logic/frolc_logic.spice
+
+build/logic/frolc_counter.v: rtl/frolc_counter.sv scripts/synth.tcl
+	yosys -q -c scripts/synth.tcl
+
+build/logic/frolc_logic.spice: build/logic/frolc_counter.v scripts/logic_spice.py
+	python3 scripts/logic_spice.py
+
+# TESTS
+test:
+	python3 -m pytest -q tests
+	scripts/logic_bench.sh
+
+# MAIN JOB: the whole circuit at typical
+whole: logic
+	signoff sim $(CONFIG) whole --corner tt
+
+signoff: logic
+	signoff run $(CONFIG)
+
+# LONG SWEEPS
+sweep-bands:
+	signoff sim signoff/sweeps.toml bands --corner $(CORNERS) -j 4
+
+sweep-trip:
+	signoff sim signoff/sweeps.toml trip --corner $(CORNERS) -j 4
+
+clean:
+	rm -rf build

@@ -1,0 +1,35 @@
+"""Band bench: the model's code, then the loaded VCO at that code."""
+
+import sys
+
+from frolc import model, spice
+
+
+def main():
+    corner = spice.Corner()
+    tank = model.TankModel(corner)
+    code, covered = tank.pick()
+
+    measured = {}
+    for vtune in (model.VTUNE_LOW, model.VTUNE_MID, model.VTUNE_HIGH):
+        if code == model.CAL_CODE and vtune == model.VTUNE_MID:
+            measured[vtune] = tank.f_cal
+        else:
+            measured[vtune], _ = model.run_tank(corner, code, vtune, name=f"band_{vtune}")
+
+    errors = [abs(tank.frequency(code, v) - measured[v]) / measured[v] * 100
+              for v in (model.VTUNE_LOW, model.VTUNE_HIGH)]
+    for row in tank.table():
+        print("model code %d: %.1f %.1f %.1f MHz" % row, file=sys.stderr)
+    print(f"code = {code}")
+    print(f"covered = {int(covered)}")
+    print(f"f_low_mhz = {measured[model.VTUNE_LOW] / 1e6:.2f}")
+    print(f"f_mid_mhz = {measured[model.VTUNE_MID] / 1e6:.2f}")
+    print(f"f_high_mhz = {measured[model.VTUNE_HIGH] / 1e6:.2f}")
+    print(f"margin_low_mhz = {(model.BAND_LOW - measured[model.VTUNE_LOW]) / 1e6:.2f}")
+    print(f"margin_high_mhz = {(measured[model.VTUNE_HIGH] - model.BAND_HIGH) / 1e6:.2f}")
+    print(f"model_error_pct = {max(errors):.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,53 @@
+"""Loop bench: each bias loop stepped whole during steady oscillation.
+
+Both loops sit within ten times of their plants' bandwidth, so each is
+stepped whole and its phase margin read from the overshoot of the step,
+taken as a second-order response.
+"""
+
+from frolc import measure, spice
+
+CODE = 3
+VTUNE = 0.9
+CM_STEP = 200e-9
+BIAS_STEP = 320e-9
+STOP = 440e-9
+
+
+def main():
+    corner = spice.Corner()
+    # 5 uA into the sense node offsets the sensed common mode by about 50 mV;
+    # 1 uA into the current target moves it by about 23 mV
+    body = spice.vco_fixture(CODE, VTUNE) + f"""
+icm 0 xv.vcm pwl(0 0 {CM_STEP} 0 {CM_STEP + 0.2e-9} 5u)
+ibias 0 xv.xnb.vtg pwl(0 0 {BIAS_STEP} 0 {BIAS_STEP + 0.2e-9} 1u)
+.control
+set num_threads=1
+save v(tp) v(tn) v(xv.sn)
+tran 4p {STOP * 1e9:.0f}n
+let cm = (v(tp) + v(tn)) / 2
+let sn = v(xv.sn)
+linearize cm sn
+wrdata loops.txt cm sn
+echo "fig done = 1"
+.endc
+"""
+    spice.run(corner, "loops", spice.deck("frolc bias loops", corner, body), ["done"])
+    time, columns = measure.read_columns(corner.folder / "loops.txt", ["cm", "sn"])
+    cm_time, cm = measure.moving_average(time, columns["cm"], 0.42e-9)
+    sn_time, sn = measure.moving_average(time, columns["sn"], 0.42e-9)
+    cm_window = (cm_time > CM_STEP - 40e-9) & (cm_time < BIAS_STEP)
+    sn_window = sn_time > BIAS_STEP - 40e-9
+    cm_overshoot = measure.overshoot_pct(cm_time[cm_window], cm[cm_window], CM_STEP, BIAS_STEP)
+    bias_overshoot = measure.overshoot_pct(sn_time[sn_window], sn[sn_window], BIAS_STEP, STOP)
+    margins = {"cm": measure.phase_margin_from_overshoot(cm_overshoot),
+               "bias": measure.phase_margin_from_overshoot(bias_overshoot)}
+    print(f"cm_overshoot_pct = {cm_overshoot:.2f}")
+    print(f"bias_overshoot_pct = {bias_overshoot:.2f}")
+    print(f"pm_cm_deg = {margins['cm']:.1f}")
+    print(f"pm_bias_deg = {margins['bias']:.1f}")
+    print(f"phase_margin_deg = {measure.worst(margins.values(), 'low'):.1f}")
+
+
+if __name__ == "__main__":
+    main()

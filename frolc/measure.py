@@ -1,0 +1,213 @@
+"""Waveform measurements used by the benches."""
+
+import math
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    """A waveform that cannot give the figure asked for."""
+
+
+def _checked(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise MeasurementError("time and value must be 1-D arrays of one length")
+    if time.size < 3:
+        raise MeasurementError("too few samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasurementError("samples are not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not increase")
+    return time, value
+
+
+def _window(time, value, start, stop):
+    keep = np.ones(time.shape, dtype=bool)
+    if start is not None:
+        keep &= time >= start
+    if stop is not None:
+        keep &= time <= stop
+    return time[keep], value[keep]
+
+
+def crossings(time, value, edge="rise", level=0.0, start=None, stop=None):
+    """Times at which value crosses level, by linear interpolation."""
+    time, value = _checked(time, value)
+    time, value = _window(time, value, start, stop)
+    shifted = value - level
+    before, after = shifted[:-1], shifted[1:]
+    if edge == "rise":
+        hit = (before < 0) & (after >= 0)
+    elif edge == "fall":
+        hit = (before > 0) & (after <= 0)
+    else:
+        raise MeasurementError(f"unknown edge {edge!r}")
+    index = np.nonzero(hit)[0]
+    fraction = before[index] / (before[index] - after[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def frequency(time, value, start=None, stop=None, min_cycles=4):
+    """Mean frequency from the first to the last rising zero crossing."""
+    edges = crossings(time, value, "rise", 0.0, start, stop)
+    if edges.size < min_cycles + 1:
+        raise MeasurementError(f"{edges.size} rising crossings, need {min_cycles + 1}")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def envelope(time, value):
+    """Peak of |value| in each half cycle, with the time of that peak.
+
+    Sign flips shorter than a quarter of the median half cycle are noise at a
+    zero crossing and are merged into the half cycle around them.
+    """
+    time, value = _checked(time, value)
+    sign = np.signbit(value)
+    flips = np.nonzero(sign[1:] != sign[:-1])[0] + 1
+    if flips.size >= 3:
+        spacing = np.diff(flips)
+        shortest = 0.25 * np.median(spacing)
+        kept = [flips[0]]
+        for flip in flips[1:]:
+            if flip - kept[-1] < shortest:
+                kept.pop()
+                continue
+            kept.append(flip)
+        flips = np.array(kept, dtype=int)
+    bounds = np.concatenate(([0], flips, [value.size]))
+    peak_times, peaks = [], []
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        if last - first < 1:
+            continue
+        segment = np.abs(value[first:last])
+        index = first + int(np.argmax(segment))
+        peak_times.append(time[index])
+        peaks.append(abs(value[index]))
+    return np.array(peak_times), np.array(peaks)
+
+
+def swing(time, value, start=None, stop=None, min_cycles=4):
+    """Mean peak amplitude over the window, from the half-cycle envelope."""
+    time, value = _checked(time, value)
+    time, value = _window(time, value, start, stop)
+    peak_times, peaks = envelope(time, value)
+    # the first and last half cycles are cut by the window
+    peaks = peaks[1:-1]
+    if peaks.size < 2 * min_cycles:
+        raise MeasurementError(f"{peaks.size} half cycles in the window")
+    return float(np.mean(peaks))
+
+
+def settle_time(time, value, t_edge, final, share=0.9):
+    """Time from t_edge until the envelope first reaches share of final."""
+    if not final > 0:
+        raise MeasurementError("final amplitude must be positive")
+    peak_times, peaks = envelope(time, value)
+    after = peak_times >= t_edge
+    reached = np.nonzero(after & (peaks >= share * final))[0]
+    if reached.size == 0:
+        raise MeasurementError("the envelope never reaches the threshold")
+    return float(peak_times[reached[0]] - t_edge)
+
+
+def ripple_pct(time, value, start, stop):
+    """Peak-to-peak ripple of the envelope over its mean, in percent.
+
+    Positive and negative half cycles are kept apart, so a steady offset
+    between them is not read as ripple.
+    """
+    time, value = _checked(time, value)
+    time, value = _window(time, value, start, stop)
+    peak_times, peaks = envelope(time, value)
+    signs = np.sign(np.interp(peak_times, time, value))
+    worst = 0.0
+    for polarity in (1.0, -1.0):
+        chosen = peaks[signs == polarity][1:-1]
+        if chosen.size < 4:
+            raise MeasurementError("too few cycles for the ripple")
+        worst = max(worst, (chosen.max() - chosen.min()) / chosen.mean() * 100.0)
+    return worst
+
+
+def count_error(count, tank_frequency, window, ratio=16):
+    """Counted edges minus the edges the tank frequency gives in the window."""
+    if not (math.isfinite(tank_frequency) and tank_frequency > 0):
+        raise MeasurementError("tank frequency must be positive")
+    if not window > 0:
+        raise MeasurementError("window must be positive")
+    if int(count) != count or count < 0:
+        raise MeasurementError("count must be a whole number")
+    return count - tank_frequency * window / ratio
+
+
+def worst(values, sense):
+    """The worst of several results: 'low' picks the smallest, 'high' the largest."""
+    values = [float(v) for v in values]
+    if not values or not all(math.isfinite(v) for v in values):
+        raise MeasurementError("no finite values to choose from")
+    if sense == "low":
+        return min(values)
+    if sense == "high":
+        return max(values)
+    if sense == "abs":
+        return max(values, key=abs)
+    raise MeasurementError(f"unknown sense {sense!r}")
+
+
+def read_columns(path, names):
+    """Read an ngspice wrdata file whose columns are time, v1, time, v2, ..."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if data.shape[1] != 2 * len(names) or data.shape[0] < 3:
+        raise MeasurementError(f"{path} has {data.shape[1]} columns, expected {2 * len(names)}")
+    return data[:, 0], {name: data[:, 2 * i + 1] for i, name in enumerate(names)}
+
+
+def moving_average(time, value, span):
+    """Mean of value over the preceding span, on a uniform time grid."""
+    time, value = _checked(time, value)
+    step = float(np.median(np.diff(time)))
+    width = max(1, int(round(span / step)))
+    if width >= value.size:
+        raise MeasurementError("averaging span longer than the record")
+    total = np.cumsum(np.concatenate(([0.0], value)))
+    mean = (total[width:] - total[:-width]) / width
+    return time[width - 1:], mean
+
+
+def overshoot_pct(time, value, t_step, t_end):
+    """Overshoot of a step response beyond its final value, in percent of the step."""
+    time, value = _checked(time, value)
+    before = value[time < t_step]
+    after_time, after = _window(time, value, t_step, t_end)
+    if before.size < 3 or after.size < 10:
+        raise MeasurementError("the record does not span the step")
+    initial = float(np.mean(before[-max(3, before.size // 10):]))
+    final = float(np.mean(after[-max(3, after.size // 10):]))
+    step = final - initial
+    if abs(step) < 1e-12:
+        raise MeasurementError("no step in the response")
+    excess = (after - final) / step
+    return max(0.0, float(np.max(excess)) * 100.0)
+
+
+def phase_margin_from_overshoot(overshoot):
+    """Phase margin of the second-order loop that gives this step overshoot, in degrees.
+
+    A response with no overshoot is at least as damped as zeta = 1, which is
+    76.3 degrees in this model.
+    """
+    if not (math.isfinite(overshoot) and overshoot >= 0):
+        raise MeasurementError("overshoot must be a finite, non-negative percentage")
+    if overshoot >= 100:
+        return 0.0
+    if overshoot == 0:
+        zeta = 1.0
+    else:
+        log = math.log(overshoot / 100.0)
+        zeta = -log / math.sqrt(math.pi ** 2 + log ** 2)
+    return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)))

@@ -1,0 +1,44 @@
+* frolc_pbias
+.subckt frolc_pbias en vcm vmid vbp tp tn vdd vss
+
+* ENABLE
+xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* holds the core PMOS gate at VDD while EN is low
+xoff vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* START-UP KICK
+* PMOS replica, sunk by nbias on VBP. It is small against MP, so a few tens of uA ask
+* for the strong PMOS drive that the triode-limited half cycle needs.
+xmr vbp vbp sr vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 3 kohm: the pair current drops across it too, which widens the loop's range on VBP
+xrsr vdd sr vss sky130_fd_pr__res_high_po w=0.69 l=6.1
+xcb vbp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* COMMON-MODE LOOP
+* No filter on VCM: the loop must follow the NMOS current as the nbias sense pair relaxes
+* it, so it is kept fast and its gain low instead of slow and high.
+* TAIL REFERENCE
+* local 25 uA reference, three times mirrored; it sets only the loop gain, never the core current
+xsw tref enb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrtr tref td vss sky130_fd_pr__res_high_po w=0.35 l=47
+xmtd td td vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt vtail td vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtoff td enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ERROR PAIR
+* wide and short, so the tail keeps 0.2 V with VCM at 0.81 V; 4 kohm degeneration sets
+* the loop gain near 3 with the plant's gain of about 15
+xm1 pm vcm d1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2 vbp vmid d2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr1 d1 vtail vss sky130_fd_pr__res_high_po w=0.69 l=8.3
+xr2 d2 vtail vss sky130_fd_pr__res_high_po w=0.69 l=8.3
+* M1's current is mirrored back onto VBP, so the loop can weaken the PMOS as well as strengthen it
+xpm1 pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpm2 vbp pm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* PRECHARGE CLAMP
+* holds TP and TN at the VDD/2 reference while EN is low
+xcp tp enb vmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcn tn enb vmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends frolc_pbias

@@ -1,0 +1,39 @@
+* frolc_varactor
+.subckt frolc_varactor tp tn vtune vmid vdd vss
+
+* ALWAYS-ON REFERENCE
+* six 150 kohm segments, 2 uA at 1.8 V; taps at 4/6 (1.2 V) for the varactor gates and 3/6 for VDD/2
+xr1 vdd r5 vss sky130_fd_pr__res_high_po w=0.35 l=160
+xr2 r5 r4 vss sky130_fd_pr__res_high_po w=0.35 l=160
+xr3 r4 r3 vss sky130_fd_pr__res_high_po w=0.35 l=160
+xr4 r3 r2 vss sky130_fd_pr__res_high_po w=0.35 l=160
+xr5 r2 r1 vss sky130_fd_pr__res_high_po w=0.35 l=160
+xr6 r1 vss vss sky130_fd_pr__res_high_po w=0.35 l=160
+
+* REFERENCE FILTERS
+* 300 kohm and 10 pF: 53 kHz, far below the 1 MHz offset
+xrfg r4 vgb vss sky130_fd_pr__res_high_po w=0.35 l=320
+xcfg vgb vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=2
+xrfm r3 vmid vss sky130_fd_pr__res_high_po w=0.35 l=320
+xcfm vmid vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=2
+
+* TUNING NODE
+* VTUNE reaches the wells through 20 kohm; the loop filter sets the noise there
+xrvt vtune vt vss sky130_fd_pr__res_high_po w=0.35 l=19.2
+xcvt vt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* VARACTORS
+* 87 units of 5 x 0.18 um a side, short channel for Q; gates on their own bias, wells on VT
+xvp gp vt vss sky130_fd_pr__cap_var_lvt w=5 l=0.18 m=87
+xvn gn vt vss sky130_fd_pr__cap_var_lvt w=5 l=0.18 m=87
+* 3 pF, four times the varactor's largest capacitance, so the series loss of range stays under 20%
+xcp tp gp sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+xcn tn gn sky130_fd_pr__cap_mim_m3_1 w=39 l=39
+* 100 kohm gate feeds; their noise and the gate node capacitance set the FM term
+xrbp vgb gp vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrbn vgb gn vss sky130_fd_pr__res_high_po w=0.35 l=100
+
+* wire
+Cwgp gp vss 5f
+Cwgn gn vss 5f
+.ends frolc_varactor

@@ -1,0 +1,20 @@
+* frolc_vco
+.subckt frolc_vco tp tn vtune band0 band1 band2 en vrefamp lop lon vpk vrep vdd vss
+
+* TANK
+xcoil tp tn frolc_coil
+xvar tp tn vtune vmid vdd vss frolc_varactor
+xbank tp tn band0 band1 band2 vdd vss frolc_bank
+
+* CORE AND BIAS
+xcore tp tn vbn vbp sn vdd vss frolc_core
+xnb en sn vbn vbp vdd vss frolc_nbias
+xpb en vcm vmid vbp tp tn vdd vss frolc_pbias
+xcms tp tn vcm vss frolc_cmsense
+
+* TANK LOADS
+* each chain inverts, so LOP is taken from TN
+xbufp tn lop en vdd vss frolc_buffer
+xbufn tp lon en vdd vss frolc_buffer
+xdet tp tn vcm vrefamp vpk vrep en vdd vss frolc_peakdet
+.ends frolc_vco

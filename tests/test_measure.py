@@ -1,0 +1,271 @@
+import math
+
+import numpy as np
+import pytest
+
+from frolc import measure
+
+FREQ = 2.44e9
+
+
+def sine(freq=FREQ, amplitude=0.5, stop=40e-9, step=2e-12, phase=0.3):
+    time = np.arange(0.0, stop, step)
+    return time, amplitude * np.sin(2 * math.pi * freq * time + phase)
+
+
+def growing(t_edge=10e-9, tau=15e-9, final=0.8, stop=200e-9, step=5e-12):
+    time = np.arange(0.0, stop, step)
+    amplitude = np.where(time < t_edge, 1e-3, final * (1 - np.exp(-(time - t_edge) / tau)) + 1e-3)
+    return time, amplitude * np.sin(2 * math.pi * FREQ * time)
+
+
+# FREQUENCY
+
+def test_frequency_known_sine():
+    time, value = sine()
+    assert measure.frequency(time, value) == pytest.approx(FREQ, rel=1e-5)
+
+
+def test_frequency_not_doubled_or_halved():
+    time, value = sine(freq=1.22e9)
+    assert measure.frequency(time, value) == pytest.approx(1.22e9, rel=1e-5)
+
+
+def test_frequency_same_on_both_edges():
+    time, value = sine()
+    rises = measure.crossings(time, value, "rise")
+    falls = measure.crossings(time, value, "fall")
+    assert np.all(np.diff(rises) > 0)
+    assert abs(falls[0] - rises[0]) == pytest.approx(0.5 / FREQ, rel=1e-3)
+
+
+def test_rising_edge_is_not_the_falling_one():
+    time = np.linspace(0, 1e-9, 1001)
+    value = np.sin(2 * math.pi * 1e9 * time + 0.1)
+    falls = measure.crossings(time, value, "fall")
+    rises = measure.crossings(time, value, "rise")
+    # sin(x + 0.1) falls through zero at x = pi - 0.1 and rises at 2 pi - 0.1
+    assert falls[0] == pytest.approx((math.pi - 0.1) / (2 * math.pi) * 1e-9, rel=1e-4)
+    assert rises[0] == pytest.approx((2 * math.pi - 0.1) / (2 * math.pi) * 1e-9, rel=1e-4)
+
+
+def test_frequency_window():
+    time = np.arange(0.0, 40e-9, 1e-12)
+    value = np.where(time < 20e-9, np.sin(2 * math.pi * 2.0e9 * time), np.sin(2 * math.pi * 2.5e9 * time))
+    assert measure.frequency(time, value, start=21e-9) == pytest.approx(2.5e9, rel=1e-4)
+    assert measure.frequency(time, value, stop=19e-9) == pytest.approx(2.0e9, rel=1e-4)
+
+
+def test_frequency_needs_cycles():
+    time, value = sine(stop=1e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.frequency(time, value)
+
+
+def test_flat_input_fails():
+    time = np.linspace(0, 1e-8, 100)
+    with pytest.raises(measure.MeasurementError):
+        measure.frequency(time, np.zeros_like(time) + 0.1)
+
+
+# SWING
+
+def test_swing_known_amplitude():
+    time, value = sine(amplitude=0.62)
+    assert measure.swing(time, value) == pytest.approx(0.62, rel=2e-3)
+
+
+def test_swing_is_peak_not_peak_to_peak():
+    time, value = sine(amplitude=0.3)
+    assert measure.swing(time, value) == pytest.approx(0.3, rel=2e-3)
+
+
+def test_swing_window_picks_late_part():
+    time, value = growing()
+    late = measure.swing(time, value, start=150e-9)
+    assert late == pytest.approx(0.801, rel=2e-3)
+
+
+# START-UP
+
+def test_t90_known_exponential():
+    time, value = growing(t_edge=10e-9, tau=15e-9)
+    expected = -15e-9 * math.log(0.1 + 0.9e-3 / 0.8)
+    final = measure.swing(time, value, start=150e-9)
+    assert measure.settle_time(time, value, 10e-9, final) == pytest.approx(expected, abs=0.3e-9)
+
+
+def test_t90_counts_from_the_edge():
+    time, value = growing(t_edge=30e-9, tau=15e-9)
+    final = measure.swing(time, value, start=150e-9)
+    assert measure.settle_time(time, value, 30e-9, final) == pytest.approx(34.4e-9, abs=0.5e-9)
+
+
+def test_t90_never_reached_fails():
+    time, value = sine(amplitude=0.1)
+    with pytest.raises(measure.MeasurementError):
+        measure.settle_time(time, value, 0.0, 0.5)
+
+
+def test_t90_rejects_zero_final():
+    time, value = sine()
+    with pytest.raises(measure.MeasurementError):
+        measure.settle_time(time, value, 0.0, 0.0)
+
+
+# RIPPLE
+
+def test_ripple_of_steady_sine_is_small():
+    time, value = sine(stop=100e-9)
+    assert measure.ripple_pct(time, value, 10e-9, 100e-9) < 0.1
+
+
+def test_ripple_known_modulation():
+    time = np.arange(0.0, 200e-9, 2e-12)
+    amplitude = 0.5 * (1 + 0.02 * np.sin(2 * math.pi * 20e6 * time))
+    value = amplitude * np.sin(2 * math.pi * FREQ * time)
+    # peak to peak 4% of the mean
+    assert measure.ripple_pct(time, value, 50e-9, 200e-9) == pytest.approx(4.0, abs=0.15)
+
+
+# COUNT ERROR
+
+def test_count_error_sign():
+    window = 62.5e-9
+    exact = FREQ * window / 16
+    assert measure.count_error(10, FREQ, window) == pytest.approx(10 - exact)
+    assert measure.count_error(9, FREQ, window) == pytest.approx(9 - exact)
+    assert measure.count_error(10, FREQ, window) > 0 > measure.count_error(9, FREQ, window)
+
+
+def test_count_error_catches_ratio():
+    window = 62.5e-9
+    assert abs(measure.count_error(10, FREQ, window, ratio=8)) > 5
+
+
+def test_count_error_rejects_garbage():
+    with pytest.raises(measure.MeasurementError):
+        measure.count_error(9.5, FREQ, 62.5e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.count_error(9, float("nan"), 62.5e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.count_error(9, FREQ, 0.0)
+
+
+# WORST
+
+def test_worst_both_orders():
+    assert measure.worst([0.7, 0.6], "low") == 0.6
+    assert measure.worst([0.6, 0.7], "low") == 0.6
+    assert measure.worst([0.7, 0.6], "high") == 0.7
+    assert measure.worst([0.6, 0.7], "high") == 0.7
+    assert measure.worst([0.5, -0.8], "abs") == -0.8
+    assert measure.worst([-0.8, 0.5], "abs") == -0.8
+
+
+def test_worst_rejects_missing():
+    with pytest.raises(measure.MeasurementError):
+        measure.worst([], "low")
+    with pytest.raises(measure.MeasurementError):
+        measure.worst([0.5, float("nan")], "low")
+    with pytest.raises(measure.MeasurementError):
+        measure.worst([0.5], "middle")
+
+
+# INPUT FILES
+
+def test_read_columns(tmp_path):
+    path = tmp_path / "wave.txt"
+    time = np.linspace(0, 1e-9, 5)
+    rows = np.column_stack([time, time * 2, time, time * 3])
+    np.savetxt(path, rows)
+    read_time, columns = measure.read_columns(path, ["a", "b"])
+    assert np.allclose(columns["b"], time * 3)
+    assert np.allclose(read_time, time)
+
+
+def test_read_columns_missing_file(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        measure.read_columns(tmp_path / "none.txt", ["a"])
+
+
+def test_read_columns_garbled(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 1\n1e-9 nonsense\n")
+    with pytest.raises(measure.MeasurementError):
+        measure.read_columns(path, ["a"])
+
+
+def test_read_columns_wrong_width(tmp_path):
+    path = tmp_path / "wave.txt"
+    np.savetxt(path, np.ones((5, 4)))
+    with pytest.raises(measure.MeasurementError):
+        measure.read_columns(path, ["a"])
+
+
+def test_unsorted_time_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.frequency(np.array([0.0, 2.0, 1.0, 3.0]), np.array([-1.0, 1.0, -1.0, 1.0]))
+
+
+# LOOP STEP
+
+def second_order_step(zeta, natural=2 * math.pi * 10e6, t_step=50e-9, stop=600e-9, step=0.1e-9, size=0.02):
+    time = np.arange(0.0, stop, step)
+    tau = np.clip(time - t_step, 0, None)
+    if zeta < 1:
+        damped = natural * math.sqrt(1 - zeta ** 2)
+        phi = math.acos(zeta)
+        response = 1 - np.exp(-zeta * natural * tau) * np.sin(damped * tau + phi) / math.sqrt(1 - zeta ** 2)
+    else:
+        response = 1 - (1 + natural * tau) * np.exp(-natural * tau)
+    return time, 0.9 + size * response
+
+
+def test_overshoot_known_zeta():
+    time, value = second_order_step(0.5)
+    assert measure.overshoot_pct(time, value, 50e-9, 600e-9) == pytest.approx(16.3, abs=0.3)
+
+
+def test_overshoot_negative_step_same():
+    time, value = second_order_step(0.5, size=-0.02)
+    assert measure.overshoot_pct(time, value, 50e-9, 600e-9) == pytest.approx(16.3, abs=0.3)
+
+
+def test_overshoot_none_when_damped():
+    time, value = second_order_step(1.0)
+    assert measure.overshoot_pct(time, value, 50e-9, 600e-9) < 0.2
+
+
+def test_phase_margin_known_points():
+    assert measure.phase_margin_from_overshoot(16.3) == pytest.approx(51.8, abs=0.3)
+    assert measure.phase_margin_from_overshoot(4.3) == pytest.approx(65.5, abs=0.3)
+    assert measure.phase_margin_from_overshoot(0.0) == pytest.approx(76.3, abs=0.2)
+    assert measure.phase_margin_from_overshoot(4.3) > measure.phase_margin_from_overshoot(16.3)
+
+
+def test_phase_margin_rejects_garbage():
+    with pytest.raises(measure.MeasurementError):
+        measure.phase_margin_from_overshoot(-1.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.phase_margin_from_overshoot(float("nan"))
+
+
+def test_overshoot_without_step_fails():
+    time = np.linspace(0, 1e-6, 1000)
+    with pytest.raises(measure.MeasurementError):
+        measure.overshoot_pct(time, np.ones_like(time), 0.5e-6, 1e-6)
+
+
+def test_moving_average_removes_carrier():
+    time, value = sine(stop=20e-9, step=1e-12)
+    mean_time, mean = measure.moving_average(time, value + 0.9, 1 / FREQ)
+    assert np.allclose(mean, 0.9, atol=2e-3)
+
+
+def test_ripple_ignores_glitches_at_zero_crossings():
+    time, value = sine(stop=100e-9, step=2e-12)
+    rng = np.random.default_rng(7)
+    noisy = value + 2e-4 * rng.standard_normal(value.size)
+    assert measure.ripple_pct(time, noisy, 10e-9, 100e-9) < 0.5
+    assert measure.swing(time, noisy, start=10e-9) == pytest.approx(0.5, rel=3e-3)
