@@ -8,11 +8,11 @@ from frolc import measure, model, spice
 def switch_peak(corner):
     """Highest voltage on the switch nodes of the band bank with every unit off."""
     nodes = [f"v(xv.xbank.{unit}.{side})" for unit in ("xu0", "xu2d") for side in ("a", "b")]
-    body = spice.vco_fixture(0, model.VTUNE_HIGH) + f"""
+    body = spice.vco_fixture(0, model.VTUNE_HIGH, en_delay_ns=None, imbalance=0.1) + f"""
 .control
 set num_threads=1
 save {" ".join(nodes)}
-tran 4p 140n
+tran 4p 160n
 linearize {" ".join(nodes)}
 wrdata switch.txt {" ".join(nodes)}
 echo "fig done = 1"
@@ -20,7 +20,7 @@ echo "fig done = 1"
 """
     spice.run(corner, "switch", spice.deck("frolc bank switch voltage", corner, body), ["done"])
     time, columns = measure.read_columns(corner.folder / "switch.txt", [str(i) for i in range(len(nodes))])
-    late = time > 100e-9
+    late = time > 120e-9
     return measure.worst([np.max(values[late]) for values in columns.values()], "high")
 
 

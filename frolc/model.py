@@ -42,9 +42,13 @@ def differential_capacitance(time, v_p, v_n, i_p, frequency):
 
 # BLOCK SIMULATIONS
 
-def run_tank(corner, code, vtune, stop_ns=140.0, name="tank"):
-    """Loaded VCO transient; returns frequency and peak differential swing late in the run."""
-    body = spice.vco_fixture(code, vtune) + f"""
+def run_tank(corner, code, vtune, stop_ns=160.0, name="tank"):
+    """Loaded VCO transient; returns frequency and peak differential swing late in the run.
+
+    The run starts biased with 0.1 V across the tank, so steady state comes
+    sooner than from the EN edge, which the start-up bench covers.
+    """
+    body = spice.vco_fixture(code, vtune, en_delay_ns=None, imbalance=0.1) + f"""
 .control
 set num_threads=1
 save v(tp) v(tn)

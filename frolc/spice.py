@@ -65,12 +65,17 @@ def run(corner, name, text, figures=(), minutes=20):
 
 
 def vco_fixture(code, vtune, en_delay_ns=5.0, imbalance=1e-3):
-    """Supply, pins and the loaded VCO, with its tank started 1 mV apart."""
+    """Supply, pins and the loaded VCO, with its tank started apart by imbalance.
+
+    With en_delay_ns None, EN is high from the start, so the run begins at the
+    biased operating point and only the oscillation has to build up.
+    """
     bits = [(code >> bit) & 1 for bit in range(3)]
+    enable = "dc {vdd}" if en_delay_ns is None else f"pulse(0 {{vdd}} {en_delay_ns}n 0.5n 0.5n 1 2)"
     return f"""
 vsup vdds 0 {{vdd}}
 rsup vdds vdd 0.5
-ven ens 0 pulse(0 {{vdd}} {en_delay_ns}n 0.5n 0.5n 1 2)
+ven ens 0 {enable}
 ren ens en 50
 vtune vts 0 {vtune}
 rtune vts vtune 1k

@@ -18,12 +18,13 @@ xrgn gn vbn vss sky130_fd_pr__res_high_po w=0.35 l=19.2
 xrgp gp vbp vss sky130_fd_pr__res_high_po w=1.41 l=19.5
 
 * CLASS-C SOURCE NETWORKS
-* about 120 ohm, 0.15 V at 1.2 mA
+* about 180 ohm with its contact heads, 0.19 V at 1.05 mA
 xrsn sn vss vss sky130_fd_pr__res_high_po w=5.73 l=1.9
-* 36 pF: 4.3 ns with 120 ohm, ten RF periods
-xcsn sn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=20
+* 10.8 pF: 2 ns with the 180 ohm network, five RF periods. The 36 pF first used (4.3 ns)
+* let the envelope squeg at 40 MHz.
+xcsn sn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 xrsp vdd sp vss sky130_fd_pr__res_high_po w=5.73 l=1.9
-xcsp vdd sp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=20
+xcsp vdd sp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 
 * wire
 Cwtp tp vss 8f

@@ -19,9 +19,9 @@ xpb3 pout2 inn ptail ptail sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16
 xpb4 pout2 inn ptail ptail sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrl1 pout1 vss vss sky130_fd_pr__res_high_po w=0.35 l=150
 xrl2 pout2 vss vss sky130_fd_pr__res_high_po w=0.35 l=150
-cwpt ptail vss 2f
-cwp1 pout1 vss 2f
-cwp2 pout2 vss 2f
+cwpt ptail vss 2f    $ wire
+cwp1 pout1 vss 2f    $ wire
+cwp2 pout2 vss 2f    $ wire
 
 * TAIL
 xtail tail clkb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -59,6 +59,7 @@ xl2p2 lowb low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=
 xl2n1 lowb resetb l2m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xl2n2 l2m low vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
+* wire
 cwt tail vss 2f
 cwx1 x1 vss 1f
 cwx2 x2 vss 1f

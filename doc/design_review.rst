@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. They worked
+cases by hand and simulated nothing. Twelve faults came out (DR1 to DR12), and a second reading
+of the plan added two more cases (R2-1 and R2-2). The table gives each failing case, its
+severity, the fix that went into the design, the run that covers it and its state in the first
+cut. "Open" cases are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 18 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering run
+     - state
+   * - DR1
+     - Peak followers conduct only near the peaks and read 33 to 63 mV a node below a DC-matched
+       replica, so a 0.5 V swing reads low; detector outputs near 0.3 V at ss_cold are below an
+       NMOS comparator pair.
+     - high
+     - Replica at about a third of the followers' current density; PMOS-input StrongARM that
+       works down to 0.25 V.
+     - ``flag`` bench, 20 samples at every corner, with the trip amplitude printed
+     - run; see pending
+   * - DR2
+     - 160 MHz a band with a 35 MHz step leaves 20.75 MHz a side, less than the model's 1%.
+     - high
+     - At least 175 MHz a band, taken at the corner's own swing, and a 30 MHz step.
+     - ``band`` bench prints the code and both margins; ``make sweep-bands`` is not built yet
+     - open
+   * - DR3
+     - Varactor gates at VDD/2 centre the C-V transition at VTUNE 0.42 to 0.62 V, so f(0.9 V)
+       sits above the band.
+     - high
+     - Varactor gates MIM-coupled and biased from a filtered 2/3 VDD tap (1.2 V at 1.8 V); the
+       model picks the covering code whose f(0.9 V) is nearest 2.44 GHz.
+     - ``band`` bench (f at 0.3, 0.9 and 1.5 V), ``whole`` at tt
+     - run
+   * - DR4
+     - Varactor gates on the tank make the tank common mode an FM input with the full Kvco.
+     - high
+     - MIM-coupled varactor gates; FM terms for VT, gate bias nodes and common mode in the
+       phase model.
+     - phase model (not built yet)
+     - open
+   * - DR5
+     - Two current references in one series stack differ by 8 to 9% and slew the common mode
+       into triode within 15 ns of EN.
+     - high
+     - nbias is the one current reference; the PMOS gate has one DC controller, the common-mode
+       loop, with a replica kick from the nbias reference; TP and TN precharged to VDD/2.
+     - ``startup`` bench prints the common-mode excursion (project row ``startup_common_mode``)
+     - run; excursion over 0.1 V, see pending
+   * - DR6
+     - Loop stability taken by .ac at the non-oscillating operating point.
+     - high
+     - Loops stepped during steady oscillation.
+     - ``loops`` bench (whole-loop steps)
+     - run; see pending
+   * - DR7
+     - The comparator-to-logic path was simulated nowhere, and a same-edge capture races.
+     - high
+     - The logic captures the SR latch on the falling TCLK edge; AMPLOW read through the whole
+       circuit at every corner.
+     - ``whole`` bench at every corner; the counter's self-checking bench
+     - run
+   * - DR8
+     - The plan's tank Q of 9 does not fit the kit's varactor Q.
+     - medium
+     - Tank Q budgeted at 7.5, short-channel varactor units.
+     - ``swing`` at ss_hot; tank-impedance sweep not built yet
+     - run; see pending
+   * - DR9
+     - Three different top frequencies in the plan.
+     - medium
+     - Dividers correct to 3.2 GHz at every corner, DIV16 constrained at 5.0 ns, 13-bit count.
+     - ``divider`` bench at 3.2 GHz at every corner (project row ``divider_ratio``)
+     - run
+   * - DR10
+     - A resistor reference gives 0.74 of typical current at ss_hot.
+     - medium
+     - Size for at least 0.75 V at ss_hot.
+     - ``swing`` at ss_hot
+     - run; see pending
+   * - DR11
+     - The VCO level left out the buffer and detector loads.
+     - medium
+     - ``frolc_vco`` holds both buffer chains and the detector; every tank bench and the model
+       use it.
+     - ``band`` at tt against ``whole.lo_mhz``
+     - run
+   * - DR12
+     - A slow common-mode loop needs microseconds of RF transient.
+     - medium
+     - Fast common-mode loop; envelope ripple over the last 100 ns of a 400 ns run.
+     - run time of the whole sign-off in CI
+     - run
+   * - R2-1
+     - A V-to-I shift current returning through the common-mode sense pair lifts the tank by
+       53 mV and the threshold to 0.53 V, so a 0.5 V swing sets the flag.
+     - high
+     - The detector takes no DC current from VCM; the flag bench drives only TP and TN through
+       the real sense pair and prints the VCM current.
+     - ``flag`` bench (project row ``flag_vcm_current``)
+     - run
+   * - R2-2
+     - Off band switches with nodes pulled to VDD see about 2.46 V at ff_cold.
+     - high
+     - Off nodes pulled up by an NMOS, a threshold below VDD.
+     - ``swing`` bench prints the switch peak with code 0 (project row ``bank_switch_peak``)
+     - run

@@ -1,0 +1,34 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix that went in.
+
+## Core and bias
+
+- **Mirror ratio read from narrow fingers.** The first NMOS replica used 1.6 um fingers against the core's 5 um ones, and mirrored about twice high, so the core sat near 0.5 mA and did not start at tt. Narrow devices have a lower threshold in this kit. The replica now uses 2.5 um fingers at a ratio of 16.
+- **NMOS threshold near 0.7 V at L = 0.15 um.** A plain mirror with the gate bias well above threshold put the core into the voltage-limited regime (1.2 V swing, NMOS in triode at the trough, tank common mode pulled to 0.5 V). The dynamic-bias sense pair in nbias now compares the core source node with a 0.19 V target and relaxes the gate bias once the class-C current builds up.
+- **Common-mode loop that could only strengthen the PMOS.** With the error pair pulling on the PMOS replica alone, the loop could not weaken the PMOS once nbias relaxed the NMOS, so the common mode ran up to 1.2 V and the oscillation died at ss_hot. The first device's current is now mirrored back onto VBP, which makes the loop act both ways.
+- **Common-mode loop tail that collapsed with the common mode.** A resistor tail set its current from VCM itself, so the loop lost its authority exactly when the common mode sagged. The tail is now a mirror from its own EN-gated reference.
+- **Slow common-mode filter.** A 10 pF, then a 50 pF filter on VCM as dominant pole made the loop too slow to follow nbias after the oscillation started. The common mode swung between 0.6 and 1.3 V for hundreds of ns. The filter was removed and the pair degenerated, so the loop is fast with a low gain.
+- **Squegging of the class-C source networks.** With 36 pF on each source (4.3 ns with the network's 180 ohm) the envelope oscillated at 40 MHz between 0.54 and 0.92 V at tt. The capacitors are now 10.8 pF (2 ns), and the envelope ripple at tt fell to 1.6%.
+- **Bank switch nodes pulled to VDD.** Off switches with their nodes at VDD would see the supply plus the tank swing across their oxide (about 2.4 V at ff_cold). The off level now comes from an NMOS pull-up, a threshold below VDD, and no DC flows in either state.
+
+## Buffers and dividers
+
+- **Self-biased first inverter dead at ss, -40 C.** At L = 0.15 um, Vthn + |Vthp| is about 1.6 V against a 1.62 V supply, so a trip-point bias sits in weak inversion with a gain of 0.24 at 3.2 GHz. The NMOS and PMOS gates are now coupled separately, the NMOS self-biased and the PMOS mirrored from an EN-gated res_high_po reference.
+- **DC offset behind the class-A stages.** A DC-coupled second stage missed the next stage's trip point by 0.3 V, which was dead at ss_hot and gave 35 to 53% duty. Stage 3 is now AC-coupled and self-biased at its own trip point, and the output stages are built from the same unit inverter.
+- **Tank load of 27 to 37 kohm from the buffer.** The feedback resistor is Miller-divided by the stage gain. It is now split into R, C to ground and R, which lifts the load to 79 kohm or more.
+- **TSPC dividing by 3 at ss, -40 C with low MIM.** The precharge of node B (one 0.84 um PMOS) could not finish in the low phase of the clock. It is now two 1 um fingers.
+
+## Logic and benches
+
+- **Reset test blind to a reset at time zero.** TRST_N started at 0, Icarus saw no falling edge and the reset never fired. TRST_N now starts at X, and the check skips the first nanosecond after reset so that gate delays do not count.
+- **Premature DONE after a short window.** A 2-cycle window can close before its opening has crossed back into the TCLK domain, so DONE could rise before the count was final. DONE now also waits until the returning window has been seen high.
+- **Transistor-level logic check too slow.** A 20 ps step with the default solver reached 181 ns in 6 minutes and then stopped with "Timestep too small". The check now runs with a 0.1 ns step, the KLU solver and Gear integration.
+
+## Amplitude detector and comparator
+
+- **Comparator kickback.** A bare StrongARM kicked both hold nodes by about 40 mV a cycle, and the peak follower and the replica recover at different rates, which left a 9 mV offset (trip near 441 mV). A static PMOS preamplifier ahead of the latch brought it within 1 mV.
+- **Followers that averaged.** Followers at 2 uA with W/L = 2 sat in moderate inversion and conducted all cycle. They now run in weak inversion (W/L = 5, 0.25 uA each).
+- **Detector load on the tank.** Followers of W = 6 loaded each tank node with 10.8 fF. W = 2.5 brought it to 4.85 fF.
+- **Replica density.** A replica at a third of the followers' density moves the wrong way against the rectification deficit. Simulation put the best ratio at 5 to 6 times the followers' average density at every corner, and the replica runs at 5 times.
+- **V-to-I start-up.** Pulling the PMOS diode gate hard overshot the shifted gate by 0.48 V with a 250 ns tail. A start-up that lifts the bias through a long device and releases once it is up cut this to about 160 ns at tt. A copy with the wrong W/L left the follower 20 mV low and was rescaled.
