@@ -2,10 +2,15 @@ CONFIG := signoff/frolc.toml
 CORE_CELLS := frolc_coil frolc_cmsense frolc_core frolc_varactor frolc_bank frolc_nbias frolc_pbias frolc_buffer frolc_peakdet
 CORNERS := tt,ss_hot,ss_cold,ff_cold
 export TMPDIR := /tmp
+# the venv that scripts/setup.sh makes, where there is one
+export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: all logic test whole signoff sweep-bands sweep-trip clean
+.PHONY: all setup logic test whole signoff sweep-bands sweep-trip clean
 
 all: logic
+
+setup:
+	bash scripts/setup.sh
 
 # LOGIC
 logic: build/logic/frolc_logic.spice

@@ -1,7 +1,5 @@
 """Band bench: the model's code, then the loaded VCO at that code."""
 
-import sys
-
 from frolc import model, spice
 
 
@@ -19,8 +17,12 @@ def main():
 
     errors = [abs(tank.frequency(code, v) - measured[v]) / measured[v] * 100
               for v in (model.VTUNE_LOW, model.VTUNE_HIGH)]
-    for row in tank.table():
-        print("model code %d: %.1f %.1f %.1f MHz" % row, file=sys.stderr)
+    # The model's table of every code, for the datasheet (model figures, not transistors).
+    for row, f_low, f_mid, f_high in tank.table():
+        print(f"model_code{row}_low_mhz = {f_low:.1f}")
+        print(f"model_code{row}_mid_mhz = {f_mid:.1f}")
+        print(f"model_code{row}_high_mhz = {f_high:.1f}")
+        print(f"model_code{row}_kvco_mhz_per_v = {(f_high - f_low) / (model.VTUNE_HIGH - model.VTUNE_LOW):.1f}")
     print(f"code = {code}")
     print(f"covered = {int(covered)}")
     print(f"f_low_mhz = {measured[model.VTUNE_LOW] / 1e6:.2f}")

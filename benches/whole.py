@@ -6,7 +6,7 @@ from frolc import measure, model, spice
 
 TCLK_PERIOD = 31.25e-9
 RELEASE = 80e-9
-STOP_NS = 390
+STOP_NS = 330
 WINDOW = 2 * TCLK_PERIOD
 COUNT_BITS = 13
 
@@ -46,22 +46,30 @@ cdone done 0 5f
 camp amplow 0 5f
 {loads}
 .ic v(xt.tp)={{vdd/2+0.0005}} v(xt.tn)={{vdd/2-0.0005}}
-.option method=gear
+* Trapezoidal integration with a 20 ps ceiling on the step: at tt, code 3, the tank
+* reads 2397 MHz against 2414 MHz at a 4 ps step (0.7% low; 0.4% at 15 ps), where Gear
+* read 2363 MHz at 20 ps (2.1% low) and 2395 MHz at 10 ps. The count is judged against
+* the tank frequency of this same run. At 5 ps the run with 1,800 MOSFETs took over 40
+* minutes, and at 15 ps 19 to 23 minutes a corner with four corners running together.
+* The KLU solver was about 1.4 times as fast but failed the first nanoseconds ("timestep
+* too small", Newton steps of -1e6 V in the varactor model) at some corner with either
+* method and any gmin tried, so the default sparse solver stays.
+.option method=trap
 .control
 set num_threads=1
 save v(xt.tp) v(xt.tn) v(lop) v(done) v(amplow) i(vsup) {" ".join(f"v(count{bit})" for bit in range(COUNT_BITS))}
-tran 5p {STOP_NS}n
+tran 20p {STOP_NS}n
+""" + "\n".join(f"let b{bit} = v(count{bit})[length(v(count{bit})) - 1]\necho \"fig count{bit} = $&b{bit}\""
+                for bit in range(COUNT_BITS)) + """
+* the counts are read first: linearize makes a new plot that holds only its own vectors
 let vd = v(xt.tp) - v(xt.tn)
 let isup = -i(vsup)
 linearize vd v(lop) v(done) v(amplow) isup
 wrdata whole.txt vd v(lop) v(done) v(amplow) isup
-""" + "\n".join(f"let b{bit} = v(count{bit})[length(v(count{bit})) - 1]\necho \"fig count{bit} = $&b{bit}\""
-                for bit in range(COUNT_BITS)) + """
-echo "fig vdd = $&vdd"
 .endc
 """
     figures = spice.run(corner, "whole", spice.deck("frolc whole circuit", corner, body, levels=("frolc_vco", "frolc_top")),
-                        [f"count{bit}" for bit in range(COUNT_BITS)], minutes=40)
+                        [f"count{bit}" for bit in range(COUNT_BITS)], minutes=90)
     time, wave = measure.read_columns(corner.folder / "whole.txt", ["vd", "lop", "done", "amplow", "isup"])
     half = corner.vdd / 2
 

@@ -30,8 +30,9 @@ cut. "Open" cases are listed in ``signoff/pending``.
      - 160 MHz a band with a 35 MHz step leaves 20.75 MHz a side, less than the model's 1%.
      - high
      - At least 175 MHz a band, taken at the corner's own swing, and a 30 MHz step.
-     - ``band`` bench prints the code and both margins; ``make sweep-bands`` is not built yet
-     - open
+     - ``band`` bench prints the code and both margins; ``make sweep-bands`` runs all eight codes
+       at both VTUNE ends, not recorded yet
+     - run; sweep on the pending list
    * - DR3
      - Varactor gates at VDD/2 centre the C-V transition at VTUNE 0.42 to 0.62 V, so f(0.9 V)
        sits above the band.

@@ -9,11 +9,19 @@ xsw ref enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 xoff vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * REFERENCE
-* 250 kohm: a 5 uA floor that leaves the core in class-C once the sense pair lets go
-xrref ref vbn vss sky130_fd_pr__res_high_po w=0.35 l=250
-* replica of MN at 1/16 with 16 x its source resistor; 2.5 um fingers, since narrower ones mirror high
-xmb vbn vbn sb vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
-xrsb sb vss vss sky130_fd_pr__res_high_po w=0.69 l=5.6
+* Low-threshold PMOS throughout: at ss, 85 C and 1.62 V a standard PMOS diode took 1.0 V
+* of Vsg and left a 8 uA unit. 122 kohm under the diode gives a unit of about 10 uA at tt.
+xrpd pd vss vss sky130_fd_pr__res_high_po w=0.35 l=132
+xpd pd pd ref vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 11 units into the replica: the most gate drive the loop can ask for. At ss, 85 C the core
+* needs VBN near 1.0 V, so this source must stay saturated up to about 1.1 V; the first
+* sense pair fed VBN from its own drain and could not rise above 0.88 V.
+xpmax vbn pd ref vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=11 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* replica of MN: one 2.5 um finger (narrower ones mirror high) at twice the length and
+* twice 16 x the core's source resistor, so it runs at about 1/32 of the core current.
+* The loop sets the core current, so the ratio only scales the bias block's own current.
+xmb vbn vbn sb vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.3 ad=0.73 as=0.73 pd=5.58 ps=5.58
+xrsb sb vss vss sky130_fd_pr__res_high_po w=0.69 l=11.2
 * 2 pF bypass on the gate bias
 xcb vbn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
@@ -25,13 +33,21 @@ xct vtg vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * SENSE PAIR
 * PMOS pair, since both gates sit near 0.15 V. While the core source node is below the
-* target the pair steers its 80 uA tail into the replica, which gives the strong start-up
-* drive; as the class-C current builds up the tail moves over and the gate bias relaxes.
+* target the 4-unit tail goes to VSS through XSA and the replica gets all of XPMAX, which
+* gives the strong start-up drive. As the class-C current builds up the tail moves over
+* to XSB, whose current is mirrored three times over to sink from VBN: balanced, the pair
+* sinks 6 units and leaves 5 to the replica, its share at the target current; fully over,
+* it sinks 12 of the 11 units and takes VBN down to the class-C floor.
 xrsf sn snf vss sky130_fd_pr__res_high_po w=0.35 l=21
 xcsf snf vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xrtl ref tl vss sky130_fd_pr__res_high_po w=0.69 l=17
-xsa vbn snf tl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsb vss vtg tl vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* holds the tail node at VSS while EN is low; left floating, it stalled the simulator
+xtloff tl enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xptl tl pd ref vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsa vss snf tl vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsb sd vtg tl vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* low-threshold mirror, so its diode leaves XSB out of triode at ss, 85 C
+xnd sd sd vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xns vbn sd vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * KICK
 * sinks the PMOS replica current in pbias at 0.6 of the NMOS replica current

@@ -26,14 +26,14 @@ RESULTS_TABLE
 
 The project needs the tools that come with this machine: ngspice, Icarus Verilog, Yosys with read_slang, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run signoff/frolc.toml` runs every bench of the specification at the four corners and judges each figure. Only its last line, SIGNOFF PASS, means signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason.
 
-Two commands set up a fresh machine and run the work:
+Two commands set up a fresh machine (Debian packages and a Python venv, through `scripts/setup.sh`) and run the work:
 
 ```
-bash .ci/run                   # installs, builds the logic, runs the tests and the whole sign-off
-make logic whole               # main job: the whole circuit at tt (LO frequency, swing, count, flag)
+bash scripts/setup.sh && make whole    # main job: the whole circuit at tt; prints LO frequency, swing, count and AMPLOW
+bash scripts/setup.sh && make test     # the tests: pytest for the measurement code, the counter's benches in Icarus
 ```
 
-`make test` runs the tests alone (pytest for the measurement code, and the counter's self-checking bench and reset test in Icarus).
+`bash .ci/run` does both set-up and tests, then runs `signoff run signoff/frolc.toml` and prints `signoff/pending`. The long sweeps run with `make sweep-bands` (all eight codes at VTUNE 0.3 and 1.5 V, every corner) and `make sweep-trip` (the flag's trip amplitude on a slow ramp, every corner); they use `signoff sim` on `signoff/sweeps.toml`, which judges no row.
 
 ## Layout of the repository
 

@@ -11,6 +11,10 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Slow common-mode filter.** A 10 pF, then a 50 pF filter on VCM as dominant pole made the loop too slow to follow nbias after the oscillation started. The common mode swung between 0.6 and 1.3 V for hundreds of ns. The filter was removed and the pair degenerated, so the loop is fast with a low gain.
 - **Squegging of the class-C source networks.** With 36 pF on each source (4.3 ns with the network's 180 ohm) the envelope oscillated at 40 MHz between 0.54 and 0.92 V at tt. The capacitors are now 10.8 pF (2 ns), and the envelope ripple at tt fell to 1.6%.
 - **Bank switch nodes pulled to VDD.** Off switches with their nodes at VDD would see the supply plus the tank swing across their oxide (about 2.4 V at ff_cold). The off level now comes from an NMOS pull-up, a threshold below VDD, and no DC flows in either state.
+- **Gate bias that could not reach 1 V at ss, 85 C.** The sense pair fed VBN from its own drain, so VBN could not rise above the pair's tail node, about 0.88 V at 1.62 V. The core then held only 0.47 mA and the oscillation died at VTUNE 0.3 V (0.0046 V of swing). A run with VBN forced to 1.0 V gave 0.70 V. VBN is now fed by a PMOS source of 11 units that stays saturated to about 1.1 V, and the pair's other half sinks from it through an NMOS mirror of 3.
+- **Standard PMOS reference diode at ss, 85 C.** The first unit reference under a pfet_01v8 diode took 1.0 V of Vsg at 1.62 V and gave 8 uA instead of 18 uA, and the pair sat 1.1 V above its inputs. The reference, its mirrors and the sense pair are now pfet_01v8_lvt.
+- **Sense pair that balanced at the wrong current.** With 6 units into VBN and a mirror of 2, the balanced pair left the replica a third of the current the target asks for, so the core source node settled 30 mV low and the loop stayed near its rail. The source is now 11 units and the mirror 3: balanced, the pair leaves the replica its share at the target current. In a schematic run at tt (code 2, VTUNE 0.9 V) the nbias block now draws 138 uA against its 60 uA budget, and the core 1.37 mA against 1.2 mA.
+- **Common mode at start-up (open).** At ss_cold the NMOS gate reaches threshold about 40 ns after EN while the PMOS gate is still near VDD, since the kick into the PMOS replica flows only once VBN is above an NMOS threshold. The tank common mode falls to 0.13 V before the PMOS conducts (excursion 0.68 V against 0.1 V; 0.43 to 0.45 V at the other corners). Three tries, none kept: 0.8 pF from the inverted EN onto VBP moved VBP by 0.55 V at the edge, but the step coupled into TN through the PMOS coupling capacitor and the common mode still fell to 0.29 V; a fixed kick of 4 reference units into the PMOS replica cut the excursion at ss_cold to 0.31 V and t90 to 86 ns, but the common-mode loop, with a gain near 3, could not trim the fixed kick and left the common mode 0.17 V high in steady state; a PMOS in series with the NMOS gate source, gated by VBP so that the NMOS waits for the PMOS, kept the core from starting at ss_cold and ff_cold. The common-mode loop needs more gain before this row can be met.
 
 ## Buffers and dividers
 
@@ -24,6 +28,10 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Reset test blind to a reset at time zero.** TRST_N started at 0, Icarus saw no falling edge and the reset never fired. TRST_N now starts at X, and the check skips the first nanosecond after reset so that gate delays do not count.
 - **Premature DONE after a short window.** A 2-cycle window can close before its opening has crossed back into the TCLK domain, so DONE could rise before the count was final. DONE now also waits until the returning window has been seen high.
 - **Transistor-level logic check too slow.** A 20 ps step with the default solver reached 181 ns in 6 minutes and then stopped with "Timestep too small". The check now runs with a 0.1 ns step, the KLU solver and Gear integration.
+- **Whole-circuit counts read from the wrong plot.** The deck read the count outputs after `linearize`, whose new plot holds only the vectors it was given, so an 18-minute run ended without a count. The counts are now read before it.
+- **Gear integration at a 20 ps step.** The whole-circuit run put the tank 2.1% below a 4 ps run (tt, code 3: 2363 against 2414 MHz), enough to move the LO out of the band. Trapezoidal integration with a 15 ps ceiling is 0.4% below at the same cost.
+- **KLU solver in the whole-circuit run.** With KLU, about 1.4 times as fast, the whole-circuit run failed its first nanoseconds ("timestep too small" on EN, Newton steps of -1e6 V in the varactor model) at one corner or another with either integration method and with gmin at 1e-15 S. With the default sparse solver, 150 s runs at all four corners got past the start with both methods, so it stays. While this was chased, the tail node of the nbias sense pair turned out to be held by no device with EN low; an NMOS now holds it at VSS.
+- **Band bench printing the wrong code.** The loop that prints the model's table reused the name of the picked code, so the bench printed code 7 for a run made at code 2.
 
 ## Amplitude detector and comparator
 

@@ -1,0 +1,39 @@
+# frolc datasheet
+
+frolc is a 2.45 GHz current-reuse class-C LC VCO for the synthesizer of a Bluetooth Low Energy radio on SKY130. It tunes with VTUNE from 0.3 to 1.5 V over eight bands set by BAND[2:0], drives rail-to-rail LO outputs, and carries a test mode that a tester reads with a 32 MHz clock.
+
+Every figure below is from ngspice on the schematic with estimated wire loads, unless it says model. No block is drawn yet, so nothing here is from an extracted layout, and the area is not known.
+
+## Pins
+
+| pin | direction | range | function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | one supply for every block |
+| EN | input | CMOS | 1 runs the oscillator |
+| VTUNE | analog input | 0.3 to 1.5 V | varactor control; frequency rises with VTUNE |
+| BAND[2:0] | input | CMOS | band code, binary weighted, 0 is the highest band |
+| LOP, LON | output | rail to rail | buffered LO, 20 fF load each |
+| DIV16 | output | CMOS | LO divided by 16 |
+| TCLK | input | 32 MHz | tester clock |
+| TRST_N | input | CMOS | test logic reset, low active; its release starts a window |
+| TSHORT | input | CMOS | 1 selects the 2-cycle window, 0 the 1024-cycle window |
+| VREFAMP | analog input | 0.2125 V | amplitude threshold, 2 x VREFAMP peak differential |
+| COUNT[12:0] | output | CMOS | DIV16 edges counted in the window |
+| DONE | output | CMOS | COUNT and AMPLOW are valid |
+| AMPLOW | output | CMOS | 1 if the swing was below threshold at any TCLK edge of the window |
+
+## Band codes
+
+<!-- band table: begin -->
+<!-- band table: end -->
+
+## Tester procedure
+
+1. Hold TRST_N low, set BAND[2:0] and VTUNE, raise EN and wait at least 1 us for the oscillator and the detector to settle.
+2. Set TSHORT to 0 for the production count (1024 TCLK cycles, 32 us) or 1 for the short check (2 cycles, 62.5 ns).
+3. Release TRST_N. The window opens on the third TCLK rising edge after the release.
+4. Wait for DONE. It rises three TCLK cycles after the window closes.
+5. Read COUNT and AMPLOW. The LO frequency is 16 x COUNT / window, so the full window gives 16 x COUNT / 32 us, that is COUNT x 0.5 MHz, with a resolution of one count (0.5 MHz of LO). A count of 4880 reads 2440 MHz. The short window resolves 256 MHz a count and is a go/no-go check only.
+6. AMPLOW = 1 means the tank swing was below 2 x VREFAMP (0.425 V peak differential for 0.2125 V) at some TCLK edge of the window.
+
+If DIV16 never runs, DONE never rises, so the tester must treat a time-out as a failed oscillator.
