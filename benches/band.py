@@ -1,6 +1,27 @@
 """Band bench: the model's code, then the loaded VCO at that code."""
 
-from frolc import model, spice
+import numpy as np
+
+from frolc import measure, model, spice
+
+
+def switch_peak(corner):
+    """Highest voltage on the switch nodes of the band bank with every unit off."""
+    nodes = [f"v(xv.xbank.{unit}.{side})" for unit in ("xu0", "xu2d") for side in ("a", "b")]
+    body = spice.vco_fixture(0, model.VTUNE_HIGH, en_delay_ns=None, imbalance=0.1) + f"""
+.control
+set num_threads=1
+save {" ".join(nodes)}
+tran 4p 160n
+linearize {" ".join(nodes)}
+wrdata switch.txt {" ".join(nodes)}
+echo "fig done = 1"
+.endc
+"""
+    spice.run(corner, "switch", spice.deck("frolc bank switch voltage", corner, body), ["done"])
+    time, columns = measure.read_columns(corner.folder / "switch.txt", [str(i) for i in range(len(nodes))])
+    late = time > 120e-9
+    return measure.worst([np.max(values[late]) for values in columns.values()], "high")
 
 
 def main():
@@ -31,6 +52,7 @@ def main():
     print(f"margin_low_mhz = {(model.BAND_LOW - measured[model.VTUNE_LOW]) / 1e6:.2f}")
     print(f"margin_high_mhz = {(measured[model.VTUNE_HIGH] - model.BAND_HIGH) / 1e6:.2f}")
     print(f"model_error_pct = {max(errors):.3f}")
+    print(f"switch_peak_v = {switch_peak(corner):.4f}")
 
 
 if __name__ == "__main__":

@@ -111,6 +111,8 @@ cut. "Open" cases are listed in ``signoff/pending``.
    * - R2-2
      - Off band switches with nodes pulled to VDD see about 2.46 V at ff_cold.
      - high
-     - Off nodes pulled up by an NMOS, a threshold below VDD.
-     - ``swing`` bench prints the switch peak with code 0 (project row ``bank_switch_peak``)
+     - Off nodes held at VMID, the filtered VDD/2 of the varactor reference, through a
+       transmission gate (an NMOS pull-up a threshold below VDD still peaked at 2.06 V).
+     - ``band`` bench prints the switch peak with code 0 at every corner (project row
+       ``bank_switch_peak``)
      - run

@@ -115,7 +115,7 @@ def bank_capacitance(corner, frequency, amplitude):
         change = "\n".join(f"alter vb{bit} dc={value * corner.vdd}" for bit, value in enumerate(bits))
         sweep.append((code, change))
     instance = "\n".join(f"vb{bit} b{bit} 0 dc 0" for bit in range(3))
-    instance += "\nxbank tp tn b0 b1 b2 vdd 0 frolc_bank"
+    instance += "\nvmid vmid 0 dc {vdd/2}\nxbank tp tn b0 b1 b2 vmid vdd 0 frolc_bank"
     return _drive(corner, "bank", instance, frequency, amplitude, sweep)
 
 

@@ -4,7 +4,7 @@
 * TANK
 xcoil tp tn frolc_coil
 xvar tp tn vtune vmid vdd vss frolc_varactor
-xbank tp tn band0 band1 band2 vdd vss frolc_bank
+xbank tp tn band0 band1 band2 vmid vdd vss frolc_bank
 
 * CORE AND BIAS
 xcore tp tn vbn vbp sn vdd vss frolc_core

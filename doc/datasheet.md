@@ -27,6 +27,19 @@ Every figure below is from ngspice on the schematic with estimated wire loads, u
 <!-- band table: begin -->
 <!-- band table: end -->
 
+## Amplitude flag
+
+The flag trips when the tank swing falls below 2 x VREFAMP peak differential, 425 mV for 0.2125 V. The trip sweep (`make sweep-trip`: detector, comparator and the counter's capturing flip-flop on a 3 us amplitude ramp from 0.5 to 0.35 V, 1.56 mV a decision, nominal devices without mismatch; schematic, run of 2026-12-25) gave:
+
+| corner | trip amplitude (mV, peak differential) |
+|---|---|
+| tt | 430.5 |
+| ss_hot | 422.7 |
+| ss_cold | 428.9 |
+| ff_cold | 436.7 |
+
+The set point (350 mV) and the clear point (500 mV) are judged with 20 mismatch samples at every corner by the sign-off's flag rows.
+
 ## Tester procedure
 
 1. Hold TRST_N low, set BAND[2:0] and VTUNE, raise EN and wait at least 1 us for the oscillator and the detector to settle.

@@ -10,7 +10,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Common-mode loop tail that collapsed with the common mode.** A resistor tail set its current from VCM itself, so the loop lost its authority exactly when the common mode sagged. The tail is now a mirror from its own EN-gated reference.
 - **Slow common-mode filter.** A 10 pF, then a 50 pF filter on VCM as dominant pole made the loop too slow to follow nbias after the oscillation started. The common mode swung between 0.6 and 1.3 V for hundreds of ns. The filter was removed and the pair degenerated, so the loop is fast with a low gain.
 - **Squegging of the class-C source networks.** With 36 pF on each source (4.3 ns with the network's 180 ohm) the envelope oscillated at 40 MHz between 0.54 and 0.92 V at tt. The capacitors are now 10.8 pF (2 ns), and the envelope ripple at tt fell to 1.6%.
-- **Bank switch nodes pulled to VDD.** Off switches with their nodes at VDD would see the supply plus the tank swing across their oxide (about 2.4 V at ff_cold). The off level now comes from an NMOS pull-up, a threshold below VDD, and no DC flows in either state.
+- **Bank switch nodes pulled to VDD.** Off switches with their nodes at VDD would see the supply plus the tank swing across their oxide (about 2.4 V at ff_cold). The first fix, an NMOS pull-up a threshold below VDD, still peaked at 2.06 V at ff_cold (1.33 V peak differential swing), since the pull-up creeps above VDD minus a threshold when nothing loads it. The off level is now VMID, the filtered VDD/2 of the varactor reference, through a transmission gate; the nodes peak at 1.56 V at ff_cold, and no DC flows in either state.
 - **Gate bias that could not reach 1 V at ss, 85 C.** The sense pair fed VBN from its own drain, so VBN could not rise above the pair's tail node, about 0.88 V at 1.62 V. The core then held only 0.47 mA and the oscillation died at VTUNE 0.3 V (0.0046 V of swing). A run with VBN forced to 1.0 V gave 0.70 V. VBN is now fed by a PMOS source of 11 units that stays saturated to about 1.1 V, and the pair's other half sinks from it through an NMOS mirror of 3.
 - **Standard PMOS reference diode at ss, 85 C.** The first unit reference under a pfet_01v8 diode took 1.0 V of Vsg at 1.62 V and gave 8 uA instead of 18 uA, and the pair sat 1.1 V above its inputs. The reference, its mirrors and the sense pair are now pfet_01v8_lvt.
 - **Sense pair that balanced at the wrong current.** With 6 units into VBN and a mirror of 2, the balanced pair left the replica a third of the current the target asks for, so the core source node settled 30 mV low and the loop stayed near its rail. The source is now 11 units and the mirror 3: balanced, the pair leaves the replica its share at the target current. In a schematic run at tt (code 2, VTUNE 0.9 V) the nbias block now draws 138 uA against its 60 uA budget, and the core 1.37 mA against 1.2 mA.
