@@ -22,17 +22,17 @@ cut. "Open" cases are listed in ``signoff/pending``.
        replica, so a 0.5 V swing reads low; detector outputs near 0.3 V at ss_cold are below an
        NMOS comparator pair.
      - high
-     - Replica at about a third of the followers' current density; PMOS-input StrongARM that
-       works down to 0.25 V.
+     - Replica at five times the followers' average current density, the best ratio in
+       simulation; PMOS-input StrongARM with a static preamplifier, working down to 0.25 V.
      - ``flag`` bench, 20 samples at every corner, with the trip amplitude printed
-     - run; see pending
+     - run; flag rows met at every corner over 20 samples, trip 423 to 437 mV (nominal, trip sweep)
    * - DR2
      - 160 MHz a band with a 35 MHz step leaves 20.75 MHz a side, less than the model's 1%.
      - high
      - At least 175 MHz a band, taken at the corner's own swing, and a 30 MHz step.
      - ``band`` bench prints the code and both margins; ``make sweep-bands`` runs all eight codes
        at both VTUNE ends, not recorded yet
-     - run; sweep on the pending list
+     - run; codes cover the band at every corner; ``make sweep-bands`` on the pending list
    * - DR3
      - Varactor gates at VDD/2 centre the C-V transition at VTUNE 0.42 to 0.62 V, so f(0.9 V)
        sits above the band.
@@ -47,7 +47,7 @@ cut. "Open" cases are listed in ``signoff/pending``.
      - MIM-coupled varactor gates; FM terms for VT, gate bias nodes and common mode in the
        phase model.
      - phase model (not built yet)
-     - open
+     - open; phase model not built
    * - DR5
      - Two current references in one series stack differ by 8 to 9% and slew the common mode
        into triode within 15 ns of EN.
@@ -55,51 +55,51 @@ cut. "Open" cases are listed in ``signoff/pending``.
      - nbias is the one current reference; the PMOS gate has one DC controller, the common-mode
        loop, with a replica kick from the nbias reference; TP and TN precharged to VDD/2.
      - ``startup`` bench prints the common-mode excursion (project row ``startup_common_mode``)
-     - run; excursion over 0.1 V, see pending
+     - open; excursion 0.684 V at ss_cold, on the pending list
    * - DR6
      - Loop stability taken by .ac at the non-oscillating operating point.
      - high
      - Loops stepped during steady oscillation.
      - ``loops`` bench (whole-loop steps)
-     - run; see pending
+     - run; worst margin 65.4 deg at ff_cold; the EN off-on re-enable run is not built (pending)
    * - DR7
      - The comparator-to-logic path was simulated nowhere, and a same-edge capture races.
      - high
      - The logic captures the SR latch on the falling TCLK edge; AMPLOW read through the whole
        circuit at every corner.
      - ``whole`` bench at every corner; the counter's self-checking bench
-     - run
+     - run; AMPLOW low after DONE at all four corners
    * - DR8
      - The plan's tank Q of 9 does not fit the kit's varactor Q.
      - medium
      - Tank Q budgeted at 7.5, short-channel varactor units.
      - ``swing`` at ss_hot; tank-impedance sweep not built yet
-     - run; see pending
+     - run; swing 0.708 V at ss_hot; tank-impedance sweep not built
    * - DR9
      - Three different top frequencies in the plan.
      - medium
      - Dividers correct to 3.2 GHz at every corner, DIV16 constrained at 5.0 ns, 13-bit count.
      - ``divider`` bench at 3.2 GHz at every corner (project row ``divider_ratio``)
-     - run
+     - run at 3.2 GHz; the whole-circuit count with code 0 at ff_cold is not built (pending)
    * - DR10
      - A resistor reference gives 0.74 of typical current at ss_hot.
      - medium
      - Size for at least 0.75 V at ss_hot.
      - ``swing`` at ss_hot
-     - run; see pending
+     - run; 0.708 V at ss_hot meets the 0.6 V row, under the plan's 0.75 V sizing aim
    * - DR11
      - The VCO level left out the buffer and detector loads.
      - medium
      - ``frolc_vco`` holds both buffer chains and the detector; every tank bench and the model
        use it.
      - ``band`` at tt against ``whole.lo_mhz``
-     - run
+     - run; the whole bench reads 1% under the band bench at tt, most of it the 20 ps step (pending)
    * - DR12
      - A slow common-mode loop needs microseconds of RF transient.
      - medium
      - Fast common-mode loop; envelope ripple over the last 100 ns of a 400 ns run.
      - run time of the whole sign-off in CI
-     - run
+     - run; see the CI time in the results
    * - R2-1
      - A V-to-I shift current returning through the common-mode sense pair lifts the tank by
        53 mV and the threshold to 0.53 V, so a 0.5 V swing sets the flag.
@@ -107,7 +107,7 @@ cut. "Open" cases are listed in ``signoff/pending``.
      - The detector takes no DC current from VCM; the flag bench drives only TP and TN through
        the real sense pair and prints the VCM current.
      - ``flag`` bench (project row ``flag_vcm_current``)
-     - run
+     - fixed; VCM current within 0.07 uA over 20 samples at every corner
    * - R2-2
      - Off band switches with nodes pulled to VDD see about 2.46 V at ff_cold.
      - high
@@ -115,4 +115,4 @@ cut. "Open" cases are listed in ``signoff/pending``.
        transmission gate (an NMOS pull-up a threshold below VDD still peaked at 2.06 V).
      - ``band`` bench prints the switch peak with code 0 at every corner (project row
        ``bank_switch_peak``)
-     - run
+     - fixed; 1.56 V at ff_cold
