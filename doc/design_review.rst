@@ -31,8 +31,9 @@ cut. "Open" cases are listed in ``signoff/pending``.
      - high
      - At least 175 MHz a band, taken at the corner's own swing, and a 30 MHz step.
      - ``band`` bench prints the code and both margins; ``make sweep-bands`` runs all eight codes
-       at both VTUNE ends, not recorded yet
-     - run; codes cover the band at every corner; ``make sweep-bands`` on the pending list
+       at both VTUNE ends (recorded in the datasheet)
+     - run; the picked code covers the band at every corner, but clears 2483.5 MHz by only 9.7 MHz
+       at ss_cold; the sweep puts the model 1.025% low at tt, code 0, VTUNE 0.3 V (pending)
    * - DR3
      - Varactor gates at VDD/2 centre the C-V transition at VTUNE 0.42 to 0.62 V, so f(0.9 V)
        sits above the band.

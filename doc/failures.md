@@ -15,6 +15,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Standard PMOS reference diode at ss, 85 C.** The first unit reference under a pfet_01v8 diode took 1.0 V of Vsg at 1.62 V and gave 8 uA instead of 18 uA, and the pair sat 1.1 V above its inputs. The reference, its mirrors and the sense pair are now pfet_01v8_lvt.
 - **Sense pair that balanced at the wrong current.** With 6 units into VBN and a mirror of 2, the balanced pair left the replica a third of the current the target asks for, so the core source node settled 30 mV low and the loop stayed near its rail. The source is now 11 units and the mirror 3: balanced, the pair leaves the replica its share at the target current. In a schematic run at tt (code 2, VTUNE 0.9 V) the nbias block now draws 138 uA against its 60 uA budget, and the core 1.37 mA against 1.2 mA.
 - **Common mode at start-up (open).** At ss_cold the NMOS gate reaches threshold about 40 ns after EN while the PMOS gate is still near VDD, since the kick into the PMOS replica flows only once VBN is above an NMOS threshold. The tank common mode falls to 0.13 V before the PMOS conducts (excursion 0.68 V against 0.1 V; 0.43 to 0.45 V at the other corners). Three tries, none kept: 0.8 pF from the inverted EN onto VBP moved VBP by 0.55 V at the edge, but the step coupled into TN through the PMOS coupling capacitor and the common mode still fell to 0.29 V; a fixed kick of 4 reference units into the PMOS replica cut the excursion at ss_cold to 0.31 V and t90 to 86 ns, but the common-mode loop, with a gain near 3, could not trim the fixed kick and left the common mode 0.17 V high in steady state; a PMOS in series with the NMOS gate source, gated by VBP so that the NMOS waits for the PMOS, kept the core from starting at ss_cold and ff_cold. The common-mode loop needs more gain before this row can be met.
+- **Model about 1% low at tt (open).** The sweep of all eight codes puts the model 0.87 to 1.02% under the loaded VCO at tt, worst at code 0 and VTUNE 0.3 V, with the same sign at every code; the band bench judged only the picked code (0.97%) and missed it. An error of one sign across all codes points at the fixed part of the tank capacitance that the block simulations give the model; the cause is not traced yet, so there is no fix yet.
 
 ## Buffers and dividers
 
