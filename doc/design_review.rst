@@ -1,11 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. They worked
-cases by hand and simulated nothing. Twelve faults came out (DR1 to DR12), and a second reading
+The plan was reviewed before any design work; the review worked cases by hand and simulated
+nothing. Twelve faults came out (DR1 to DR12), and a second reading
 of the plan added two more cases (R2-1 and R2-2). The table gives each failing case, its
 severity, the fix that went into the design, the run that covers it and its state in the first
-cut. "Open" cases are listed in ``signoff/pending``.
+cut. "Open" cases are listed in ``signoff/pending``. Figures in the state column are from the
+schematic, in the sign-off run of ``.ci/run`` on commit 6242a57 (2026-12-25), unless they name
+another run.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +27,7 @@ cut. "Open" cases are listed in ``signoff/pending``.
      - Replica at five times the followers' average current density, the best ratio in
        simulation; PMOS-input StrongARM with a static preamplifier, working down to 0.25 V.
      - ``flag`` bench, 20 samples at every corner, with the trip amplitude printed
-     - run; flag rows met at every corner over 20 samples, trip 423 to 437 mV (nominal, trip sweep)
+     - run; flag rows met at every corner over 20 samples, trip 423 to 437 mV (nominal devices, ``make sweep-trip``)
    * - DR2
      - 160 MHz a band with a 35 MHz step leaves 20.75 MHz a side, less than the model's 1%.
      - high
@@ -33,7 +35,7 @@ cut. "Open" cases are listed in ``signoff/pending``.
      - ``band`` bench prints the code and both margins; ``make sweep-bands`` runs all eight codes
        at both VTUNE ends (recorded in the datasheet)
      - run; the picked code covers the band at every corner, but clears 2483.5 MHz by only 9.7 MHz
-       at ss_cold; the sweep puts the model 1.025% low at tt, code 0, VTUNE 0.3 V (pending)
+       at ss_cold; ``make sweep-bands`` puts the model 1.025% low at tt, code 0, VTUNE 0.3 V (pending)
    * - DR3
      - Varactor gates at VDD/2 centre the C-V transition at VTUNE 0.42 to 0.62 V, so f(0.9 V)
        sits above the band.
@@ -62,7 +64,7 @@ cut. "Open" cases are listed in ``signoff/pending``.
      - high
      - Loops stepped during steady oscillation.
      - ``loops`` bench (whole-loop steps)
-     - run; worst margin 65.4 deg at ff_cold; the EN off-on re-enable run is not built (pending)
+     - run; worst margin 64.0 deg at ss_cold; the EN off-on re-enable run is not built (pending)
    * - DR7
      - The comparator-to-logic path was simulated nowhere, and a same-edge capture races.
      - high
@@ -75,7 +77,7 @@ cut. "Open" cases are listed in ``signoff/pending``.
      - medium
      - Tank Q budgeted at 7.5, short-channel varactor units.
      - ``swing`` at ss_hot; tank-impedance sweep not built yet
-     - run; swing 0.708 V at ss_hot; tank-impedance sweep not built
+     - run; swing 0.704 V at ss_hot; tank-impedance sweep not built
    * - DR9
      - Three different top frequencies in the plan.
      - medium
@@ -87,7 +89,7 @@ cut. "Open" cases are listed in ``signoff/pending``.
      - medium
      - Size for at least 0.75 V at ss_hot.
      - ``swing`` at ss_hot
-     - run; 0.708 V at ss_hot meets the 0.6 V row, under the plan's 0.75 V sizing aim
+     - run; 0.704 V at ss_hot meets the 0.6 V row, under the plan's 0.75 V sizing aim
    * - DR11
      - The VCO level left out the buffer and detector loads.
      - medium

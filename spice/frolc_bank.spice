@@ -27,8 +27,8 @@ xsw a on b vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=4 ad=1.45 as=1.45 pd=10.58 p
 xpa a s vss sky130_fd_pr__res_high_po w=0.35 l=160
 xpb b s vss sky130_fd_pr__res_high_po w=0.35 l=160
 * Off, a transmission gate ties s to VMID, the filtered VDD/2 of the varactor reference, so
-* the switch nodes swing about VDD/2: at ff_cold, 1.33 V peak differential, they stay within
-* about 0.45 to 1.5 V. On, s goes to VSS. No DC flows in either state. The first pull-up, an
+* the switch nodes swing about VDD/2: at ff_cold, 1.33 V peak differential, the band bench
+* reads a 1.56 V peak on them. On, s goes to VSS. No DC flows in either state. The first pull-up, an
 * NMOS a threshold below VDD, left s near 1.5 V at ff_cold and the nodes peaked at 2.06 V.
 xinvn onb on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xinvp onb on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

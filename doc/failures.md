@@ -30,7 +30,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Premature DONE after a short window.** A 2-cycle window can close before its opening has crossed back into the TCLK domain, so DONE could rise before the count was final. DONE now also waits until the returning window has been seen high.
 - **Transistor-level logic check too slow.** A 20 ps step with the default solver reached 181 ns in 6 minutes and then stopped with "Timestep too small". The check now runs with a 0.1 ns step, the KLU solver and Gear integration.
 - **Whole-circuit counts read from the wrong plot.** The deck read the count outputs after `linearize`, whose new plot holds only the vectors it was given, so an 18-minute run ended without a count. The counts are now read before it.
-- **Gear integration at a 20 ps step.** The whole-circuit run put the tank 2.1% below a 4 ps run (tt, code 3: 2363 against 2414 MHz), enough to move the LO out of the band. Trapezoidal integration with a 15 ps ceiling is 0.4% below at the same cost.
+- **Gear integration at a 20 ps step.** The whole-circuit run put the tank 2.1% below a 4 ps run (tt, code 3: 2363 against 2414 MHz), enough to move the LO out of the band. The run now uses trapezoidal integration with a 20 ps ceiling, 0.7% below the 4 ps run (0.4% at 15 ps, which did not fit the CI time); the count is judged against the tank frequency of the same run, and the LO offset stays on the pending list.
 - **KLU solver in the whole-circuit run.** With KLU, about 1.4 times as fast, the whole-circuit run failed its first nanoseconds ("timestep too small" on EN, Newton steps of -1e6 V in the varactor model) at one corner or another with either integration method and with gmin at 1e-15 S. With the default sparse solver, 150 s runs at all four corners got past the start with both methods, so it stays. While this was chased, the tail node of the nbias sense pair turned out to be held by no device with EN low; an NMOS now holds it at VSS.
 - **Band bench printing the wrong code.** The loop that prints the model's table reused the name of the picked code, so the bench printed code 7 for a run made at code 2.
 
