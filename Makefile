@@ -5,7 +5,7 @@ export TMPDIR := /tmp
 # the venv that scripts/setup.sh makes, where there is one
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: all setup logic test whole signoff sweep-bands sweep-trip clean
+.PHONY: all setup logic layout test whole signoff sweep-bands sweep-trip clean
 
 all: logic
 
@@ -21,6 +21,11 @@ build/logic/frolc_counter.v: rtl/frolc_counter.sv scripts/synth.tcl
 build/logic/frolc_logic.spice: build/logic/frolc_counter.v scripts/logic_spice.py
 	python3 scripts/logic_spice.py
 
+# LAYOUT
+# every drawn leaf, one GDS each in build/layout
+layout:
+	python3 layout/frolc_layout.py
+
 # TESTS
 test:
 	python3 -m pytest -q tests
@@ -35,10 +40,10 @@ signoff: logic
 
 # LONG SWEEPS
 sweep-bands:
-	signoff sim signoff/sweeps.toml bands --corner $(CORNERS) -j 4
+	signoff sim sweeps/frolc_sweeps.toml bands --corner $(CORNERS) -j 4
 
 sweep-trip:
-	signoff sim signoff/sweeps.toml trip --corner $(CORNERS) -j 4
+	signoff sim sweeps/frolc_sweeps.toml trip --corner $(CORNERS) -j 4
 
 clean:
 	rm -rf build

@@ -51,6 +51,8 @@ def main():
     print(f"f_high_mhz = {measured[model.VTUNE_HIGH] / 1e6:.2f}")
     print(f"margin_low_mhz = {(model.BAND_LOW - measured[model.VTUNE_LOW]) / 1e6:.2f}")
     print(f"margin_high_mhz = {(measured[model.VTUNE_HIGH] - model.BAND_HIGH) / 1e6:.2f}")
+    margins = (model.BAND_LOW - measured[model.VTUNE_LOW], measured[model.VTUNE_HIGH] - model.BAND_HIGH)
+    print(f"margin_mhz = {measure.worst(margins, 'low') / 1e6:.2f}")
     print(f"model_error_pct = {max(errors):.3f}")
     print(f"switch_peak_v = {switch_peak(corner):.4f}")
 

@@ -211,3 +211,39 @@ def phase_margin_from_overshoot(overshoot):
         log = math.log(overshoot / 100.0)
         zeta = -log / math.sqrt(math.pi ** 2 + log ** 2)
     return math.degrees(math.atan(2 * zeta / math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)))
+
+
+def cycle_mean(time, value, reference, start=None, stop=None):
+    """Mean of value over the whole cycles of reference inside the window.
+
+    The span runs from the first to the last rising zero crossing of
+    reference, so a ripple at the reference frequency averages out.
+    """
+    time, value = _checked(time, value)
+    edges = crossings(time, reference, "rise", 0.0, start, stop)
+    if edges.size < 2:
+        raise MeasurementError("fewer than two rising crossings in the window")
+    grid = np.linspace(edges[0], edges[-1], 64 * (edges.size - 1) + 1)
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (edges[-1] - edges[0]))
+
+
+def two_step_sensitivities(frequency_values, first_node, second_node, smallest=1e-3):
+    """Sensitivities of frequency to two nodes from three windows and two steps.
+
+    The first step moves mainly the first node and the second step the second,
+    but each moves both, so the two sensitivities are solved together. Each list
+    holds the window means before the first step, between the steps and after
+    the second step.
+    """
+    values = [np.asarray(v, dtype=float) for v in (frequency_values, first_node, second_node)]
+    if any(v.shape != (3,) or not np.all(np.isfinite(v)) for v in values):
+        raise MeasurementError("each input needs three finite window values")
+    frequencies, first, second = values
+    steps = np.array([[first[1] - first[0], second[1] - second[0]],
+                      [first[2] - first[1], second[2] - second[1]]])
+    if abs(steps[0, 0]) < smallest or abs(steps[1, 1]) < smallest:
+        raise MeasurementError(f"steps too small: {steps[0, 0]:.3g} V and {steps[1, 1]:.3g} V")
+    if abs(np.linalg.det(steps)) < 0.1 * abs(steps[0, 0] * steps[1, 1]):
+        raise MeasurementError("the two steps moved the nodes alike, so the sensitivities are not separable")
+    first_k, second_k = np.linalg.solve(steps, np.diff(frequencies))
+    return float(first_k), float(second_k), float(steps[0, 0]), float(steps[1, 1])

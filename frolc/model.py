@@ -10,6 +10,8 @@ L_COIL = 4.54e-9
 BAND_LOW = 2400.0e6
 BAND_HIGH = 2483.5e6
 CENTER = 2440.0e6
+# the model agreement row allows 1% at the band centre
+MIN_MARGIN = 0.01 * CENTER
 VTUNE_LOW, VTUNE_MID, VTUNE_HIGH = 0.3, 0.9, 1.5
 VTUNE_POINTS = (0.3, 0.5, 0.7, 0.9, 1.1, 1.3, 1.5)
 CODES = range(8)
@@ -140,16 +142,14 @@ class TankModel:
         return (BAND_LOW - self.frequency(code, VTUNE_LOW), self.frequency(code, VTUNE_HIGH) - BAND_HIGH)
 
     def pick(self):
-        """The covering code whose frequency at 0.9 V lies nearest the centre.
+        """The covering code whose smaller margin is largest.
 
-        When no code covers the band, the code with the best worse margin is
-        returned and covered is False.
+        A code covers the band only when both model margins are at least
+        MIN_MARGIN, the model's own error. When no code covers, the code with
+        the best smaller margin is returned and covered is False.
         """
-        covering = [code for code in CODES if min(self.margins(code)) >= 0]
-        if covering:
-            code = min(covering, key=lambda c: abs(self.frequency(c, VTUNE_MID) - CENTER))
-            return code, True
-        return max(CODES, key=lambda c: min(self.margins(c))), False
+        best = max(CODES, key=lambda c: min(self.margins(c)))
+        return best, min(self.margins(best)) >= MIN_MARGIN
 
     def table(self):
         rows = []

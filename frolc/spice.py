@@ -68,16 +68,18 @@ def vco_fixture(code, vtune, en_delay_ns=5.0, imbalance=1e-3):
     """Supply, pins and the loaded VCO, with its tank started apart by imbalance.
 
     With en_delay_ns None, EN is high from the start, so the run begins at the
-    biased operating point and only the oscillation has to build up.
+    biased operating point and only the oscillation has to build up. vtune is a
+    level in volts or an ngspice source specification.
     """
     bits = [(code >> bit) & 1 for bit in range(3)]
+    tune = vtune if isinstance(vtune, str) else f"dc {vtune}"
     enable = "dc {vdd}" if en_delay_ns is None else f"pulse(0 {{vdd}} {en_delay_ns}n 0.5n 0.5n 1 2)"
     return f"""
 vsup vdds 0 {{vdd}}
 rsup vdds vdd 0.5
 ven ens 0 {enable}
 ren ens en 50
-vtune vts 0 {vtune}
+vtune vts 0 {tune}
 rtune vts vtune 1k
 vb0 b0s 0 {{{bits[0]}*vdd}}
 rb0 b0s b0 1k

@@ -26,9 +26,4 @@ xcsn sn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 xrsp vdd sp vss sky130_fd_pr__res_high_po w=5.73 l=1.9
 xcsp vdd sp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 
-* wire
-Cwtp tp vss 8f
-Cwtn tn vss 8f
-Cwgn gn vss 3f
-Cwgp gp vss 3f
 .ends frolc_core

@@ -18,9 +18,11 @@ xrfm r3 vmid vss sky130_fd_pr__res_high_po w=0.35 l=320
 xcfm vmid vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=2
 
 * TUNING NODE
-* VTUNE reaches the wells through 20 kohm; the loop filter sets the noise there
-xrvt vtune vt vss sky130_fd_pr__res_high_po w=0.35 l=19.2
-xcvt vt vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* About 100 ohm: the 1 kohm of the loop filter already takes most of the VT noise budget.
+* 20 pF keeps the second harmonic of the well current off the pin, 1.6 ohm against 100 ohm
+* at 4.9 GHz, the isolation that 20 kohm with 0.2 pF gave.
+xrvt vtune vt vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xcvt vt vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=4
 
 * VARACTORS
 * 87 units of 5 x 0.18 um a side, short channel for Q; gates on their own bias, wells on VT

@@ -17,4 +17,10 @@ xcms tp tn vcm vss frolc_cmsense
 xbufp tn lop en vdd vss frolc_buffer
 xbufn tp lon en vdd vss frolc_buffer
 xdet tp tn vcm vrefamp vpk vrep en vdd vss frolc_peakdet
+
+* TANK WIRING
+* routes between the leaves, which signoff does not extract: about 150 um of 2 um
+* metal 4 a node from the core to the varactor, the bank, the buffers and the detector
+Cwtp tp vss 8f
+Cwtn tn vss 8f
 .ends frolc_vco

@@ -269,3 +269,67 @@ def test_ripple_ignores_glitches_at_zero_crossings():
     noisy = value + 2e-4 * rng.standard_normal(value.size)
     assert measure.ripple_pct(time, noisy, 10e-9, 100e-9) < 0.5
     assert measure.swing(time, noisy, start=10e-9) == pytest.approx(0.5, rel=3e-3)
+
+
+# WINDOW MEANS AND STEP SENSITIVITIES
+
+def test_cycle_mean_ignores_the_carrier():
+    time, carrier = sine()
+    level = 0.7 + 0.3 * np.sin(2 * math.pi * FREQ * time)
+    assert measure.cycle_mean(time, level, carrier) == pytest.approx(0.7, abs=1e-4)
+
+
+def test_cycle_mean_of_a_ramp_is_its_middle():
+    time, carrier = sine()
+    ramp = 1e6 * time
+    edges = measure.crossings(time, carrier, "rise")
+    assert measure.cycle_mean(time, ramp, carrier) == pytest.approx(1e6 * (edges[0] + edges[-1]) / 2, rel=1e-6)
+
+
+def test_cycle_mean_window():
+    time, carrier = sine()
+    step = np.where(time < 20e-9, 0.2, 0.5)
+    assert measure.cycle_mean(time, step, carrier, start=21e-9) == pytest.approx(0.5, abs=1e-9)
+    assert measure.cycle_mean(time, step, carrier, stop=19e-9) == pytest.approx(0.2, abs=1e-9)
+
+
+def test_cycle_mean_needs_cycles():
+    time, carrier = sine(stop=0.5e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.cycle_mean(time, np.ones_like(time), carrier)
+
+
+def test_two_steps_known_answer():
+    # f = f0 + ka * a + kb * b with ka = -300 MHz/V, kb = +250 MHz/V
+    a = [1.20, 1.23, 1.232]
+    b = [0.90, 0.905, 0.95]
+    f = [2.44e9 - 300e6 * (x - 1.2) + 250e6 * (y - 0.9) for x, y in zip(a, b)]
+    ka, kb, step_a, step_b = measure.two_step_sensitivities(f, a, b)
+    assert ka == pytest.approx(-300e6, rel=1e-6)
+    assert kb == pytest.approx(250e6, rel=1e-6)
+    assert step_a == pytest.approx(0.03)
+    assert step_b == pytest.approx(0.045)
+
+
+def test_two_steps_in_both_orders():
+    a = [1.20, 1.23, 1.232]
+    b = [0.90, 0.905, 0.95]
+    f = [2.44e9 - 300e6 * (x - 1.2) + 250e6 * (y - 0.9) for x, y in zip(a, b)]
+    kb, ka, _, _ = measure.two_step_sensitivities(f[::-1], b[::-1], a[::-1])
+    assert (ka, kb) == (pytest.approx(-300e6, rel=1e-6), pytest.approx(250e6, rel=1e-6))
+
+
+def test_two_steps_need_steps():
+    with pytest.raises(measure.MeasurementError):
+        measure.two_step_sensitivities([1, 1, 1], [1.2, 1.2, 1.2], [0.9, 0.9, 0.95])
+
+
+def test_two_steps_need_separable_steps():
+    with pytest.raises(measure.MeasurementError):
+        measure.two_step_sensitivities([1, 2, 3], [1.0, 1.01, 1.02], [1.0, 1.01, 1.02])
+
+
+@pytest.mark.parametrize("bad", [[1.0, 2.0], [1.0, math.nan, 2.0]])
+def test_two_steps_reject_garbled_input(bad):
+    with pytest.raises(measure.MeasurementError):
+        measure.two_step_sensitivities(bad, [1.2, 1.23, 1.232], [0.9, 0.905, 0.95])
