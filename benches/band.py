@@ -6,8 +6,9 @@ from frolc import measure, model, spice
 
 
 def switch_peak(corner):
-    """Highest voltage on the switch nodes of the band bank with every unit off."""
-    nodes = [f"v(xv.xbank.{unit}.{side})" for unit in ("xu0", "xu2d") for side in ("a", "b")]
+    """Highest voltage on the switch nodes of a band-bank unit with every unit off."""
+    # every unit sees the same swing with code 0; extraction names the nets of xu0 only
+    nodes = [f"v(xv.xbank.{spice.inner_node(corner, 'frolc_bank', f'xu0.{side}')})" for side in ("a", "b")]
     body = spice.vco_fixture(0, model.VTUNE_HIGH, en_delay_ns=None, imbalance=0.1) + f"""
 .control
 set num_threads=1

@@ -1,5 +1,7 @@
 """Whole-circuit bench: frolc_top with the synthesised logic, read as a tester would."""
 
+import argparse
+
 import numpy as np
 
 from frolc import measure, model, spice
@@ -12,8 +14,12 @@ COUNT_BITS = 13
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--code", type=int, choices=range(8), help="band code; the model picks one when absent")
+    parser.add_argument("--vtune", type=float, default=0.9)
+    options = parser.parse_args()
     corner = spice.Corner()
-    code, _ = model.TankModel(corner).pick()
+    code = model.TankModel(corner).pick()[0] if options.code is None else options.code
     bits = [(code >> bit) & 1 for bit in range(3)]
     counts = " ".join(f"count{bit}" for bit in range(COUNT_BITS))
     loads = "\n".join(f"cl{bit} count{bit} 0 5f" for bit in range(COUNT_BITS))
@@ -22,7 +28,7 @@ vsup vdds 0 {{vdd}}
 rsup vdds vdd 0.5
 ven ens 0 pulse(0 {{vdd}} 5n 0.5n 0.5n 1 2)
 ren ens en 50
-vtune vts 0 0.9
+vtune vts 0 {options.vtune}
 rtune vts vtune 1k
 vb0 b0s 0 {{{bits[0]}*vdd}}
 rb0 b0s b0 1k

@@ -31,6 +31,21 @@ class Corner:
                 raise SimulationError(f"{path} is missing")
 
 
+def inner_node(corner, cell, path):
+    """Name of a node inside a nested instance of cell, as the netlist has it.
+
+    An extracted leaf is flat, with x1/n written as x1_n, while its schematic
+    keeps the hierarchy, so a probe of xu0.a becomes xu0_a once the leaf is drawn.
+    """
+    text = corner.netlist.read_text(errors="replace")
+    start = text.lower().find(f".subckt {cell} ")
+    if start < 0:
+        raise SimulationError(f"{cell} is not in {corner.netlist}")
+    body = text[start:text.lower().find(".ends", start)]
+    flat = path.replace(".", "_")
+    return flat if re.search(rf"\s{re.escape(flat)}(\s|$)", body) else path
+
+
 def deck(title, corner, body, levels=("frolc_vco",)):
     lines = [title, f".include {corner.header}", f".include {corner.netlist}"]
     lines += [f".include {ROOT / 'spice' / (level + '.spice')}" for level in levels]
@@ -64,16 +79,18 @@ def run(corner, name, text, figures=(), minutes=20):
     return found
 
 
-def vco_fixture(code, vtune, en_delay_ns=5.0, imbalance=1e-3):
+def vco_fixture(code, vtune, en_delay_ns=5.0, imbalance=1e-3, enable=None):
     """Supply, pins and the loaded VCO, with its tank started apart by imbalance.
 
     With en_delay_ns None, EN is high from the start, so the run begins at the
     biased operating point and only the oscillation has to build up. vtune is a
-    level in volts or an ngspice source specification.
+    level in volts or an ngspice source specification, and enable, when given,
+    is the source specification of EN.
     """
     bits = [(code >> bit) & 1 for bit in range(3)]
     tune = vtune if isinstance(vtune, str) else f"dc {vtune}"
-    enable = "dc {vdd}" if en_delay_ns is None else f"pulse(0 {{vdd}} {en_delay_ns}n 0.5n 0.5n 1 2)"
+    if enable is None:
+        enable = "dc {vdd}" if en_delay_ns is None else f"pulse(0 {{vdd}} {en_delay_ns}n 0.5n 0.5n 1 2)"
     return f"""
 vsup vdds 0 {{vdd}}
 rsup vdds vdd 0.5

@@ -434,7 +434,7 @@ def dummy_mim(pen, y):
 
 def fixed_mim(pen, y):
     """A fixed MIM beside the tank line of its bottom plate, its top plate run across to the other."""
-    size = 10.9
+    size = 9.6
     x0 = CAP_X + 5.7 - size
     cap_mim_m3_1(pen, size, size, x0, y)
     pen.box("m3", x0 + size, y - 0.2, 46.5, y + size + 0.2)
@@ -464,11 +464,563 @@ def frolc_bank(layout):
     return cell
 
 
+# BIAS BLOCKS
+
+TRACK = 0.8
+SPINE = 1.2
+
+
+def row(pen, model, w, l, islands, body):
+    """Matched fingers on one or more diffusions in a row.
+
+    Each island is (strips, gates): the net of every strip and of every gate between two strips.
+    A gate on the net of both its strips is a dummy, tied below the row. Strip nets get met2
+    tracks below the row, gate nets met2 tracks above it, and the body tap lies at the bottom.
+    Returns the tracks as (net, y0, y1, x1)."""
+    pitch = snap(l + 0.33)
+    n_type = model.startswith("sky130_fd_pr__nfet")
+    strips, gates, x = [], [], 0.0
+    for nets, gate_nets in islands:
+        assert len(gate_nets) == len(nets) - 1
+        first = len(strips)
+        strips += [(x + index * pitch, net) for index, net in enumerate(nets)]
+        for index, net in enumerate(gate_nets):
+            dummy = net == nets[index] == nets[index + 1]
+            gates.append((x + (index + 0.5) * pitch, net, dummy, first + index))
+        pen.box("diff", x - 0.165, 0, strips[-1][0] + 0.165, w)
+        x = strips[-1][0] + 0.8
+    left, right = -0.165, strips[-1][0] + 0.165
+
+    def unique(nets):
+        return list(dict.fromkeys(nets))
+
+    below = unique(net for _, net in strips if net != body)
+    above = unique(net for _, net, dummy, _ in gates if not dummy)
+    low = {net: -0.7 - index * TRACK for index, net in enumerate(below)}
+    high = {net: w + 0.75 + index * TRACK for index, net in enumerate(above)}
+    bottom = (min(low.values()) - 0.2 if low else -0.5) - 0.5
+    tap = (left, bottom - 0.41, right, bottom)
+    tracks = []
+
+    # implants and wells
+    pen.box("nsdm" if n_type else "psdm", left - 0.125, -0.125, right + 0.125, w + 0.125)
+    pen.box("psdm" if n_type else "nsdm", tap[0] - 0.125, tap[1] - 0.125, tap[2] + 0.125, tap[3] + 0.125)
+    if not n_type:
+        pen.box("nwell", left - 0.3, tap[1] - 0.3, right + 0.3, w + 0.3)
+    if model.endswith("_lvt"):
+        pen.box("lvtn", left - 0.18, -0.18, right + 0.18, w + 0.18)
+
+    # gates, each contacted on its own track
+    for x, net, dummy, index in gates:
+        if dummy:
+            pen.box("poly", x - l / 2, -0.615, x + l / 2, w + 0.13)
+            pen.box("poly", x - 0.165, -0.615, x + 0.165, -0.285)
+            pen.box("npc", x - 0.185, -0.635, x + 0.185, -0.265)
+            pen.box("licon", x - 0.085, -0.535, x + 0.085, -0.365)
+            pen.box("li", x - 0.085, -0.615, x + 0.085, -0.285)
+            pen.box("mcon", x - 0.085, -0.535, x + 0.085, -0.365)
+            pen.box("m1", strips[index][0] - 0.13, -0.8, strips[index + 1][0] + 0.13, -0.255)
+            continue
+        y = high[net]
+        pen.box("poly", x - l / 2, -0.13, x + l / 2, y + 0.165)
+        pen.box("poly", x - 0.135, y - 0.165, x + 0.135, y + 0.165)
+        pen.box("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        pen.box("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+        pen.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        pen.box("m1", x - 0.145, y - 0.165, x + 0.145, y + 0.165)
+        pen.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    real = [x for x, _, dummy, _ in gates if not dummy]
+    pen.box("npc", real[0] - 0.235, w + 0.485, real[-1] + 0.235, max(high.values()) + 0.265)
+    for net, y in high.items():
+        end = max(x for x, name, dummy, _ in gates if name == net and not dummy)
+        tracks.append((net, y - 0.2, y + 0.2, end + 0.2))
+
+    # strips down to their tracks, the body's to the tap
+    outer = {gates[0][3] if gates[0][2] else None, gates[-1][3] + 1 if gates[-1][2] else None}
+    for index, (x, net) in enumerate(strips):
+        cuts(pen, "licon", x - 0.085, 0.1, x + 0.085, w - 0.1, 0.17, 0.17)
+        pen.box("li", x - 0.085, 0, x + 0.085, w)
+        cuts(pen, "mcon", x - 0.085, 0.1, x + 0.085, w - 0.1, 0.17, 0.19)
+        if index in outer:
+            pen.box("m1", x - 0.13, -0.8, x + 0.13, w)
+        elif net == body:
+            pen.box("m1", x - 0.13, tap[1], x + 0.13, w)
+        else:
+            y = low[net]
+            pen.box("m1", x - 0.13, y - 0.2, x + 0.13, w)
+            pen.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    for net, y in low.items():
+        end = max(x for index, (x, name) in enumerate(strips) if name == net and index not in outer)
+        tracks.append((net, y - 0.2, y + 0.2, end + 0.2))
+
+    # body tap
+    pen.box("tap", *tap)
+    pen.box("li", tap[0] + 0.05, tap[1], tap[2] - 0.05, tap[3])
+    cuts(pen, "licon", tap[0] + 0.12, tap[1] + 0.12, tap[2] - 0.12, tap[3] - 0.12, 0.17, 0.17)
+    cuts(pen, "mcon", tap[0] + 0.12, tap[1] + 0.12, tap[2] - 0.12, tap[3] - 0.12, 0.17, 0.19)
+    pen.box("m1", *tap)
+    cuts(pen, "via", tap[0] + 0.13, tap[1] + 0.13, tap[2] - 0.13, tap[3] - 0.13, 0.15, 0.17)
+    pen.box("m2", *tap)
+    tracks.append((body, tap[1], tap[3], tap[2]))
+    return tracks
+
+
+def single(pen, model, w, l, gate, drain, source, body):
+    """One finger drawn by mos, its buses brought out to met2 tracks on the left."""
+    device = mos(pen, model, w, l, 1, dummies=0)
+    tracks = [(drain, device["drain"][1], device["drain"][3], device["drain"][2])]
+    for net, key in ((gate, "gate"), (source, "source"), (body, "body")):
+        box = device[key]
+        y = (box[1] + box[3]) / 2
+        pen.box("m1", -0.8, box[1], box[0] + 0.1, box[3])
+        pen.box("via", -0.675, y - 0.075, -0.525, y + 0.075)
+        tracks.append((net, box[1], box[3], -0.45))
+    return tracks
+
+
+def resistor(pen, w, l, count, ends, pitch=1.0):
+    """A res_string whose two ends come out as met2 tracks on the left."""
+    tracks = []
+    for net, box in zip(ends, res_string(pen.moved(2.3, 0), w, l / count, count, pitch)):
+        y = (box[1] + box[3]) / 2
+        pen.box("via", 1.225, y - 0.075, 1.375, y + 0.075)
+        tracks.append((net, y - 0.2, y + 0.2, 1.6))
+    return tracks
+
+
+def res_pair(pen, w, l, first, second, common, pitch=2.2):
+    """Two equal resistors from first and second to common, each in two segments of l / 2 in the
+    order A B B A, with a segment at each end whose heads are both on common."""
+    length, half = l / 2, w / 2
+    for index in range(6):
+        res_high_po(pen.moved(2.3, index * pitch, turn=True), w, length)
+    far = 2.3 + length + 1.0
+
+    # B segments joined on met1, A segments on met2 across them
+    pen.box("m1", far - 1.05, 2 * pitch - half, far + 1.05, 3 * pitch + half)
+    for y in (pitch, 4 * pitch):
+        pen.box("via", far - 0.075, y - 0.075, far + 0.075, y + 0.075)
+    pen.box("m2", far - 0.2, pitch - 0.2, far + 0.2, 4 * pitch + 0.2)
+
+    # end segments shorted
+    for y in (0, 5 * pitch):
+        pen.box("m1", 0.25, y - half, far + 1.05, y + half)
+
+    tracks = []
+    for index, net in enumerate([common, first, second, common, common, common]):
+        y = index * pitch
+        pen.box("via", 1.225, y - 0.075, 1.375, y + 0.075)
+        tracks.append((net, y - 0.2, y + 0.2, 1.6))
+    return tracks
+
+
+class Floor:
+    """A column of blocks beside a channel of met3 spines, one a net; every block brings its
+    nets to the spines on met2 tracks, and the MIMs on the far side on met3 and met4."""
+
+    def __init__(self, cell, nets):
+        self.cell, self.layout, self.pen = cell, cell.layout(), Pen(cell)
+        self.spine = {net: -0.8 - SPINE * (len(nets) - index) for index, net in enumerate(nets)}
+        self.spans, self.cursor, self.right, self.parts = {}, 0.0, 0.0, 0
+
+    def place(self, draw, *args, space=1.5):
+        self.parts += 1
+        part = self.layout.create_cell(f"{self.cell.name}_{self.parts}")
+        tracks = draw(Pen(part), *args)
+        box = part.dbbox()
+        dx, dy = -box.left, self.cursor - box.bottom
+        self.cell.insert(db.DCellInstArray(part.cell_index(), db.DTrans(db.DVector(dx, dy))))
+        self.cursor = dy + box.top + space
+        self.right = max(self.right, dx + box.right)
+        for net, y0, y1, x1 in tracks:
+            self.join(net, y0 + dy, y1 + dy, x1 + dx)
+
+    def join(self, net, y0, y1, x1, layer="m2"):
+        x, y = self.spine[net], (y0 + y1) / 2
+        self.pen.box(layer, x - 0.3, y0, x1, y1)
+        if layer == "m2":
+            stack(self.pen, "m2", "m3", x - 0.3, y - 0.2, x + 0.3, y + 0.2)
+        elif layer == "m4":
+            stack(self.pen, "m3", "m4", x - 0.3, y0, x + 0.3, y1)
+        low, high = self.spans.get(net, (y0, y1))
+        self.spans[net] = (min(low, y0), max(high, y1))
+
+    def mims(self, caps, bottom):
+        """MIMs stacked beside the blocks placed so far: (size, top plate net), all on one bottom
+        plate net. Blocks placed later go above the stack. The bottom plate net must be the last
+        spine, since its met3 runs straight across to it."""
+        x0, y = self.right + 2.0, 0.0
+        for size, net in caps:
+            cap_mim_m3_1(self.pen, size, size, x0, y)
+            self.join(net, y + size - 2.5, y + size - 0.5, x0 + 1.0, "m4")
+            self.join(bottom, y + 0.2, y + 2.2, x0 - 0.1, "m3")
+            y += size + 2.0
+        self.cursor = max(self.cursor, y)
+
+    def finish(self, ports):
+        for net, (low, high) in self.spans.items():
+            x = self.spine[net]
+            line = self.pen.box("m3", x - 0.3, low, x + 0.3, high)
+            if net in ports:
+                pin(self.pen, "m3", line, net)
+        self.cell.flatten(-1, True)
+        return self.cell
+
+
+# FROLC_NBIAS
+
+def frolc_nbias(layout):
+    nets = ["en", "enb", "sn", "snf", "vkick", "sk", "sb", "ref", "pd", "tl", "sd", "vtg", "vbn", "vdd", "vss"]
+    floor = Floor(layout.create_cell("frolc_nbias"), nets)
+    pfet, nfet = "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8"
+
+    # enable
+    floor.place(single, nfet, 0.42, 0.15, "en", "enb", "vss", "vss")
+    floor.place(single, pfet, 0.84, 0.15, "en", "enb", "vdd", "vdd")
+    floor.place(single, pfet, 4, 0.15, "enb", "ref", "vdd", "vdd")
+    floor.place(single, nfet, 1, 0.15, "enb", "vbn", "vss", "vss")
+    floor.place(single, nfet, 0.42, 0.15, "enb", "tl", "vss", "vss")
+
+    # reference mirror: XPD and the odd XPMAX finger at the row ends, XPTL pairs centred
+    pairs = ["vbn", "tl", "vbn", "vbn", "vbn", "tl", "vbn"]
+    strips = ["pd", "pd"] + [net for drain in pairs for net in ("ref", drain)] + ["ref", "vbn", "vbn"]
+    floor.place(row, pfet + "_lvt", 4, 0.5, [(strips, ["pd"] * (len(strips) - 2) + ["vbn"])], "vdd")
+
+    # sense pair, XSA XSB XSB XSA
+    floor.place(row, pfet + "_lvt", 4, 0.5,
+                [(["vss", "vss", "tl", "sd", "tl", "vss", "vss"], ["vss", "snf", "vtg", "vtg", "snf", "vss"])], "vdd")
+
+    # sense mirror, XND and three XNS
+    floor.place(row, nfet + "_lvt", 4, 1,
+                [(["sd", "sd", "vss", "vbn", "vss", "vbn", "vbn"], ["sd", "sd", "sd", "sd", "sd", "vbn"])], "vss")
+
+    # replica and kick
+    floor.place(single, nfet, 2.5, 0.3, "vbn", "vbn", "sb", "vss")
+    floor.place(single, nfet, 1.5, 0.15, "vbn", "vkick", "sk", "vss")
+
+    floor.mims([(30, "vbn"), (20, "vtg"), (7, "snf")], "vss")
+
+    # resistors
+    floor.place(resistor, 0.35, 132, 6, ("pd", "vss"))
+    floor.place(resistor, 0.35, 296, 16, ("ref", "vtg"))
+    floor.place(resistor, 0.35, 34.5, 2, ("vtg", "vss"))
+    floor.place(resistor, 0.35, 21, 2, ("sn", "snf"))
+    floor.place(resistor, 0.69, 11.2, 2, ("sb", "vss"), 2.2)
+    floor.place(resistor, 0.69, 6.3, 2, ("sk", "vss"), 2.2)
+
+    return floor.finish(["en", "sn", "vbn", "vkick", "vdd", "vss"])
+
+
+# FROLC_PBIAS
+
+def frolc_pbias(layout):
+    nets = ["en", "enb", "vcm", "vmid", "tp", "tn", "tref", "td", "vtail", "d1", "d2", "pm", "sr", "vbp",
+            "vss", "vdd"]
+    floor = Floor(layout.create_cell("frolc_pbias"), nets)
+    pfet, nfet = "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8"
+
+    # enable and precharge clamp
+    floor.place(single, nfet, 0.42, 0.15, "en", "enb", "vss", "vss")
+    floor.place(single, pfet, 0.84, 0.15, "en", "enb", "vdd", "vdd")
+    floor.place(single, nfet + "_lvt", 1, 0.15, "enb", "tp", "vmid", "vss")
+    floor.place(single, nfet + "_lvt", 1, 0.15, "enb", "tn", "vmid", "vss")
+
+    # start-up kick
+    floor.place(single, pfet, 1, 0.15, "en", "vbp", "vdd", "vdd")
+    floor.place(single, pfet, 1, 0.15, "vbp", "vbp", "sr", "vdd")
+
+    # tail reference and mirror, XMTD and three XMT
+    floor.place(single, pfet, 1, 0.15, "enb", "tref", "vdd", "vdd")
+    floor.place(single, nfet, 0.42, 0.15, "enb", "td", "vss", "vss")
+    floor.place(row, nfet, 2, 0.5,
+                [(["td", "td", "vss", "vtail", "vss", "vtail", "vtail"], ["td", "td", "td", "td", "td", "vtail"])], "vss")
+
+    # error pair, XM1 XM2 XM2 XM1 on three diffusions since their sources differ
+    floor.place(row, nfet, 2, 0.15,
+                [(["d1", "d1", "pm", "d1"], ["d1", "vcm", "vcm"]),
+                 (["d2", "vbp", "d2", "vbp", "d2"], ["vmid"] * 4),
+                 (["d1", "pm", "d1", "d1"], ["vcm", "vcm", "d1"])], "vss")
+
+    # PMOS mirror, XPM1 XPM2 XPM2 XPM1
+    floor.place(row, pfet, 2, 0.5,
+                [(["pm", "pm", "vdd", "vbp", "vdd", "pm", "pm"], ["pm"] * 6)], "vdd")
+
+    floor.mims([(22, "vbp")], "vdd")
+
+    # resistors
+    floor.place(res_pair, 0.69, 8.3, "d1", "d2", "vtail")
+    floor.place(resistor, 0.35, 47, 2, ("tref", "td"))
+    floor.place(resistor, 0.69, 6.1, 2, ("vdd", "sr"), 2.2)
+
+    return floor.finish(["en", "vcm", "vmid", "vbp", "tp", "tn", "vdd", "vss"])
+
+
+# FROLC_VARACTOR
+
+VAR_PITCH = 0.85
+VAR_ROW = 6.4
+VAR_ROWS = 3
+VAR_GATES = 58
+LADDER_Y = 21.2
+
+
+def varactor_row(pen, pattern, w=5.0, l=0.18):
+    """cap_var_lvt gates on one n-tap: tap from y 0 to w, gate i at x i * VAR_PITCH.
+
+    Gates "a" are contacted above the tap and gates "b" below it. The dummy at each row end is
+    field poly tied to the tap, because a dummy over the tap would be a varactor that LVS keeps."""
+    count = len(pattern)
+    gates = [index * VAR_PITCH for index in range(count)]
+    strips = [(index - 0.5) * VAR_PITCH for index in range(count + 1)]
+    dummies = (-VAR_PITCH, count * VAR_PITCH)
+
+    # tap and implant
+    left, right = strips[0] - 0.205, strips[-1] + 0.205
+    pen.box("tap", left, 0, right, w)
+    pen.box("nsdm", left - 0.125, -0.125, right + 0.125, w + 0.125)
+
+    # tap strips up to met2
+    for x in strips:
+        cuts(pen, "licon", x - 0.085, 0.12, x + 0.085, w - 0.12, 0.17, 0.17)
+        pen.box("li", x - 0.085, 0.05, x + 0.085, w - 0.05)
+        cuts(pen, "mcon", x - 0.085, 0.12, x + 0.085, w - 0.12, 0.17, 0.19)
+        pen.box("m1", x - 0.13, 0.05, x + 0.13, w - 0.05)
+        cuts(pen, "via", x - 0.075, 0.15, x + 0.075, w - 0.15, 0.15, 0.17)
+        pen.box("m2", x - 0.13, 0.05, x + 0.13, w - 0.05)
+
+    # gates
+    pads = {"a": (w + 0.15, w + 0.48), "b": (-0.48, -0.15)}
+    for x, kind in zip(gates, pattern):
+        low, high = pads[kind]
+        pen.box("poly", x - l / 2, min(low, -0.15), x + l / 2, max(high, w + 0.15))
+        pen.box("poly", x - 0.135, low, x + 0.135, high)
+        pen.box("licon", x - 0.085, low + 0.08, x + 0.085, high - 0.08)
+        pen.box("li", x - 0.085, low, x + 0.085, high)
+        pen.box("mcon", x - 0.085, low + 0.08, x + 0.085, high - 0.08)
+
+    # dummies, contacted on the side that no gate bus leaves by
+    for x, strip, (low, high) in ((dummies[0], strips[0], pads["b"]), (dummies[1], strips[-1], pads["a"])):
+        pen.box("poly", x - l / 2, -0.15, x + l / 2, w + 0.15)
+        pen.box("poly", x - 0.135, low, x + 0.135, high)
+        pen.box("licon", x - 0.085, low + 0.08, x + 0.085, high - 0.08)
+        pen.box("li", min(x, strip) - 0.085, low, max(x, strip) + 0.085, high)
+        pen.box("li", strip - 0.085, min(low, 0.05), strip + 0.085, max(high, w - 0.05))
+    for low, high in pads.values():
+        pen.box("npc", dummies[0] - 0.185, low - 0.02, dummies[1] + 0.185, high + 0.02)
+
+    # gate buses
+    buses = {}
+    for kind, (low, high) in pads.items():
+        xs = [x for x, each in zip(gates, pattern) if each == kind]
+        buses[kind] = pen.box("m1", xs[0] - 0.145, low, xs[-1] + 0.145, high)
+    return {"a": buses["a"], "b": buses["b"], "strips": (strips[0], strips[-1])}
+
+
+def varactor_array(pen, y0):
+    """Three rows of alternating gp and gn gates centred on the axis, in one n-well on VT.
+
+    Turned by 180 degrees, the array maps onto itself with gp and gn exchanged. The gp gates are
+    contacted above each row and leave to the left, the gn gates below and to the right."""
+    x0 = -(VAR_GATES - 1) / 2 * VAR_PITCH
+    pattern = ["a" if index % 2 == 0 else "b" for index in range(VAR_GATES)]
+    rows = [varactor_row(pen.moved(x0, y0 + index * VAR_ROW), pattern) for index in range(VAR_ROWS)]
+    top = y0 + (VAR_ROWS - 1) * VAR_ROW + 5.0
+    edge = x0 - VAR_PITCH - 0.43
+    well = pen.box("nwell", edge, y0 - 0.7, -edge, top + 0.7)
+
+    # VT sheet over the tap strips
+    strips = rows[0]["strips"]
+    sheet = pen.box("m2", strips[0] + x0 - 0.13, y0 + 0.05, strips[1] + x0 + 0.13, top - 0.05)
+
+    # gate buses out to the lines beside the array
+    for index, bus in enumerate(rows):
+        dy = y0 + index * VAR_ROW
+        pen.box("m1", -28.5, bus["a"][1] + dy, bus["a"][2] + x0, bus["a"][3] + dy)
+        pen.box("m1", bus["b"][0] + x0, bus["b"][1] + dy, 28.5, bus["b"][3] + dy)
+    return {"sheet": sheet, "well": well, "top": top + 0.48}
+
+
+def ptap_strip(pen, x0, y0, x1, y1):
+    pen.box("tap", x0, y0, x1, y1)
+    pen.box("psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    pen.box("li", x0, y0, x1, y1)
+    cuts(pen, "licon", x0 + 0.12, y0 + 0.06, x1 - 0.12, y1 - 0.06, 0.17, 0.17)
+    cuts(pen, "mcon", x0 + 0.12, y0 + 0.06, x1 - 0.12, y1 - 0.06, 0.17, 0.19)
+    return pen.box("m1", x0, y0, x1, y1)
+
+
+def ladder_block(pen, joint):
+    """A filter string of 16 pieces under a ladder string of 24, pieces of 20 um, with every end
+    on the outer side at local x 0. The filter's top end joins the ladder after piece joint
+    (15 or 23) through a met2 column; its bottom end drops to a MIM tab."""
+    res_string(pen.moved(0, 4.0), 0.35, 20.0, 16)
+    res_string(pen.moved(0, LADDER_Y), 0.35, 20.0, 24)
+    top = LADDER_Y + 23
+
+    def exit_via(y, half=0.175):
+        pen.box("m1", -3.5, y - half, -1.0, y + half)
+        pen.box("m1", -3.4, y - 0.2, -3.0, y + 0.2)
+        pen.box("via", -3.275, y - 0.075, -3.125, y + 0.075)
+        pen.box("m2", -3.4, y - 0.2, -3.0, y + 0.2)
+
+    # filter top end to the ladder
+    exit_via(19.0)
+    exit_via(top)
+    if joint == 23:
+        pen.box("m2", -3.5, 18.8, -2.9, 47.3)
+    else:
+        exit_via(LADDER_Y + joint + 0.5, half=0.2)
+        pen.box("m2", -3.5, 18.8, -2.9, LADDER_Y + joint + 0.7)
+        pen.box("m2", -3.5, top - 0.2, -2.9, 47.3)
+
+    # filter bottom end down to the MIM tab
+    exit_via(4.0)
+    pen.box("m2", -3.5, 2.9, -2.9, 4.2)
+    stack(pen, "m2", "m4", -3.9, 1.6, -2.5, 3.0)
+
+    # ladder bottom end
+    pen.box("m1", -5.6, LADDER_Y - 0.175, -1.0, LADDER_Y + 0.175)
+
+
+def frolc_varactor(layout):
+    cell = layout.create_cell("frolc_varactor")
+    pen = Pen(cell)
+
+    # MIM GRID
+    # cfg, cvt and cfm side by side on one vss bottom plate
+    grid = {"cfg": (-101.5, 1), "cvt": (-50.5, 2), "cfm": (51.5, 1)}
+    plates = {name: mim_array(pen, 50, 50, columns, 2, x0, -101.0) for name, (x0, columns) in grid.items()}
+    pen.box("m3", -101.7, -101.2, 101.7, 0.2)
+    # Tab pads sit 1.4 um above the plate, since capm.11 wants 1.34 um to unrelated met3.
+    for name, (x0, x1) in {"cfg": (-99.9, -98.5), "cvt": (0.4, 2.4), "cfm": (98.5, 99.9)}.items():
+        pen.box("m4", x0, plates[name][3] - 1.0, x1, 3.0)
+    stack(pen, "m3", "m4", 0.4, 1.6, 2.4, 3.0)
+    pin(pen, "m4", plates["cfm"], "vmid")
+
+    # REFERENCE LADDER
+    # r5 and r4 with the vgb filter on the left, r2 and r1 with the vmid filter on the right
+    ladder_block(pen.moved(-96.0, 0), 15)
+    ladder_block(pen.moved(mirror=True).moved(-96.0, 0), 23)
+    pen.box("m2", -99.5, 46.7, 99.5, 47.3)
+    pin(pen, "m1", (-101.6, LADDER_Y - 0.175, -100.4, LADDER_Y + 0.175), "vdd")
+    stack(pen, "m1", "m3", 100.4, LADDER_Y - 0.7, 101.6, LADDER_Y + 0.7)
+    pen.box("m3", 100.4, 0.0, 101.6, LADDER_Y + 0.7)
+
+    # VARACTORS
+    array = varactor_array(pen, 24.2)
+    well = array["well"]
+    bottom = ptap_strip(pen, well[0], well[1] - 1.1, well[2], well[1] - 0.6)
+    top = ptap_strip(pen, well[0], well[3] + 0.6, well[2], well[3] + 1.1)
+    for side in (-1, 1):
+        x0, x1 = sorted((side * (well[2] + 0.8), side * (well[2] + 1.4)))
+        for strip in (bottom, top):
+            pen.box("m1", min(x0, strip[0]), strip[1], max(x1, strip[2]), strip[3])
+            cuts(pen, "via", x0 + 0.1, strip[1] + 0.05, x1 - 0.1, strip[3] - 0.05, 0.15, 0.17)
+        pen.box("m2", x0, bottom[1], x1, top[3])
+    pin(pen, "m1", bottom, "vss")
+    pen.box("m1", 7.2, 0.6, 7.8, bottom[3])
+    stack(pen, "m1", "m3", 6.8, 0.6, 8.2, 2.0)
+    pen.box("m3", 6.8, 0.0, 8.2, 2.0)
+
+    # TUNING NODE
+    # xrvt lies across the axis, vtune on its left head and vt on its right one
+    res_high_po(pen.moved(-0.3, 8.0, turn=True), 5.73, 0.6)
+    pin(pen, "m1", (-2.3, 5.3, -0.3, 10.7), "vtune")
+    stack(pen, "m1", "m3", 0.3, 5.3, 2.3, 10.7)
+    pen.box("m3", 0.4, 1.6, 2.3, 10.7)
+    pen.box("m2", 0.4, 5.3, 2.3, array["sheet"][1] + 1.0)
+
+    # GATE FEEDS AND COUPLING MIMS
+    # the TN half is the TP half mirrored about the axis
+    pen.box("m2", -99.9, 3.4, 26.9, 4.0)
+    for side, tank in ((pen, "tp"), (pen.moved(mirror=True), "tn")):
+        res_string(side.moved(-23.5, 6.0), 0.35, 10.0, 10)
+        side.box("m1", -28.5, 14.825, -25.0, 15.175)
+        side.box("m1", -28.5, 14.825, -27.9, array["top"])
+        side.box("m1", -27.0, 5.825, -25.0, 6.175)
+        side.box("m1", -27.0, 5.8, -26.2, 6.4)
+        side.box("via", -26.675, 6.025, -26.525, 6.175)
+        side.box("m2", -27.0, 3.4, -26.2, 6.4)
+        plate = cap_mim_m3_1(side, 39.0, 39.0, -71.5, 5.0)
+        side.box("m3", -32.5, 30.0, -27.6, 32.0)
+        stack(side, "m1", "m3", -28.8, 30.0, -27.6, 32.0)
+        pin(side, "m4", plate, tank)
+    return cell
+
+
+# FROLC_FLOORPLAN
+
+LEAVES = ["frolc_core", "frolc_varactor", "frolc_bank", "frolc_nbias", "frolc_pbias"]
+GAP = 5.0
+
+
+def pin_shape(cell, name):
+    """The label point of a pin and the box of the metal under it, in the cell's frame."""
+    layout = cell.layout()
+    for layer, (number, datatype) in LABEL.items():
+        index = layout.find_layer(number, datatype)
+        if index is None:
+            continue
+        for text in cell.shapes(index).each():
+            if text.is_text() and text.text_string == name:
+                point = db.DPoint(text.dtext.x, text.dtext.y)
+                metal = cell.shapes(layout.layer(*LAYERS[layer]))
+                boxes = [shape.dbbox() for shape in metal.each_touching(db.DBox(point, point))]
+                return point, max(boxes, key=lambda box: box.area())
+    raise ValueError(f"{cell.name} has no pin {name}")
+
+
+def frolc_floorplan(layout):
+    """The leaves about the tank axis, placed only and not wired.
+
+    The core sits on the axis with the varactor above it, turned so that its coupling MIMs face
+    the core, and the bank below it. pbias is on the TP side and nbias on the TN side, both with
+    their pins towards the core."""
+    cell = layout.create_cell("frolc_floorplan")
+    leaves = {}
+    for name in LEAVES:
+        if layout.has_cell(name):
+            leaves[name] = layout.cell(name)
+        else:
+            print(f"{name}: not drawn, not placed")
+    core = leaves["frolc_core"].dbbox()
+    places = {"frolc_core": db.DTrans()}
+    if "frolc_varactor" in leaves:
+        box = leaves["frolc_varactor"].dbbox()
+        places["frolc_varactor"] = db.DTrans(db.DTrans.M0, db.DVector(0, core.top + GAP + box.top))
+    if "frolc_bank" in leaves:
+        box = leaves["frolc_bank"].dbbox()
+        places["frolc_bank"] = db.DTrans(db.DVector(0, core.bottom - GAP - box.top))
+    if "frolc_nbias" in leaves:
+        box = leaves["frolc_nbias"].dbbox()
+        places["frolc_nbias"] = db.DTrans(db.DVector(core.right + GAP - box.left, core.bottom - box.bottom))
+    if "frolc_pbias" in leaves:
+        box = leaves["frolc_pbias"].dbbox()
+        places["frolc_pbias"] = db.DTrans(db.DTrans.M90, db.DVector(core.left - GAP + box.left, core.bottom - box.bottom))
+    for name, place in places.items():
+        cell.insert(db.DCellInstArray(leaves[name].cell_index(), place))
+
+    # TANK ROUTES
+    # from the core's pin to the nearest point of the other leaf's pin metal
+    for tank in ("tp", "tn"):
+        start, _ = pin_shape(leaves["frolc_core"], tank)
+        for name in ("frolc_varactor", "frolc_bank"):
+            if name not in places:
+                continue
+            _, box = pin_shape(leaves[name], tank)
+            box = box.transformed(places[name])
+            dx = max(box.left - start.x, 0.0, start.x - box.right)
+            dy = max(box.bottom - start.y, 0.0, start.y - box.top)
+            print(f"{tank}: frolc_core to {name} {dx + dy:.1f} um")
+    return cell
+
+
 def main():
     layout = db.Layout()
     layout.dbu = 0.001
-    for leaf in (frolc_core, frolc_bank):
+    for leaf in (frolc_core, frolc_bank, frolc_nbias, frolc_pbias, frolc_varactor):
         write(layout, leaf(layout))
+    write(layout, frolc_floorplan(layout))
 
 
 if __name__ == "__main__":

@@ -1,9 +1,10 @@
 * frolc_bank
 .subckt frolc_bank tp tn band0 band1 band2 vmid vdd vss
 * FIXED PART
-* 0.48 pF across the tank sets the top band; two halves with their bottom plates on opposite nodes
-xfp tp tn sky130_fd_pr__cap_mim_m3_1 w=10.9 l=10.9
-xfn tn tp sky130_fd_pr__cap_mim_m3_1 w=10.9 l=10.9
+* 0.37 pF across the tank sets the top band; two halves with their bottom plates on opposite nodes.
+* It was 0.48 pF until the drawn core, bank and varactor added about 0.1 pF of their own.
+xfp tp tn sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
+xfn tn tp sky130_fd_pr__cap_mim_m3_1 w=9.6 l=9.6
 
 * SWITCHED UNITS
 xu0 tp tn band0 vmid vdd vss frolc_bank_unit

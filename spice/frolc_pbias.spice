@@ -38,7 +38,9 @@ xpm1 pm pm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58
 xpm2 vbp pm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PRECHARGE CLAMP
-* holds TP and TN at the VDD/2 reference while EN is low
-xcp tp enb vmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcn tn enb vmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* holds TP and TN at the VDD/2 reference while EN is low. Low threshold, because the gate
+* sees only about VDD/2 over VMID: standard devices left the tank 0.13 to 0.18 V off VMID
+* after 100 ns at ss.
+xcp tp enb vmid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcn tn enb vmid vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends frolc_pbias

@@ -21,7 +21,7 @@ xcfm vmid vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=2
 * About 100 ohm: the 1 kohm of the loop filter already takes most of the VT noise budget.
 * 20 pF keeps the second harmonic of the well current off the pin, 1.6 ohm against 100 ohm
 * at 4.9 GHz, the isolation that 20 kohm with 0.2 pF gave.
-xrvt vtune vt vss sky130_fd_pr__res_high_po w=5.73 l=0.5
+xrvt vtune vt vss sky130_fd_pr__res_high_po w=5.73 l=0.6
 xcvt vt vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=4
 
 * VARACTORS
@@ -34,8 +34,4 @@ xcn tn gn sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 * 100 kohm gate feeds; their noise and the gate node capacitance set the FM term
 xrbp vgb gp vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrbn vgb gn vss sky130_fd_pr__res_high_po w=0.35 l=100
-
-* wire
-Cwgp gp vss 5f
-Cwgn gn vss 5f
 .ends frolc_varactor

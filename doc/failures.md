@@ -17,6 +17,16 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Common mode at start-up (open).** At ss_cold the NMOS gate reaches threshold about 40 ns after EN while the PMOS gate is still near VDD, since the kick into the PMOS replica flows only once VBN is above an NMOS threshold. The tank common mode falls to 0.13 V before the PMOS conducts (excursion 0.68 V against 0.1 V; 0.43 to 0.45 V at the other corners). Three tries, none kept: 0.8 pF from the inverted EN onto VBP moved VBP by 0.55 V at the edge, but the step coupled into TN through the PMOS coupling capacitor and the common mode still fell to 0.29 V; a fixed kick of 4 reference units into the PMOS replica cut the excursion at ss_cold to 0.31 V and t90 to 86 ns, but the common-mode loop, with a gain near 3, could not trim the fixed kick and left the common mode 0.17 V high in steady state; a PMOS in series with the NMOS gate source, gated by VBP so that the NMOS waits for the PMOS, kept the core from starting at ss_cold and ff_cold. The common-mode loop needs more gain before this row can be met.
 - **Model about 1% low at tt (open).** The sweep of all eight codes puts the model 0.87 to 1.02% under the loaded VCO at tt, worst at code 0 and VTUNE 0.3 V, with the same sign at every code; the band bench judged only the picked code (0.97%) and missed it. An error of one sign across all codes points at the fixed part of the tank capacitance that the block simulations give the model; the cause is not traced yet, so there is no fix yet.
 
+## Tuning paths
+
+- **VT fed through 20 kohm.** The varactor wells took VTUNE through 20 kohm, whose noise gave 18 to 23 nV/rtHz on VT at 1 MHz and an FM term near -108 dBc/Hz at ss_hot. The feed is now about 100 ohm with 20 pF on VT, which keeps the same 42 dB of second-harmonic isolation at the pin. The tuning bench now reads 3.8 to 4.7 nV/rtHz on VT, most of it the 1 kohm source of the bench, and -120.6 to -124.1 dBc/Hz (schematic, estimate).
+- **Varactor gates following the tank common mode (open).** The gates are fed from their reference through 100 kohm with about 3.7 pF on each gate node, so above 0.4 MHz they follow the tank common mode through the 3 pF coupling capacitors. The tuning bench reads 58 to 101 nV/rtHz of gate common mode at 1 MHz and -94.5 to -99.9 dBc/Hz (schematic, estimate, worst at ss_hot), where the budget is -120 dBc/Hz, about 4.4 nV/rtHz at the 309 MHz/V that the bench reads at tt. Three tries, each estimated with the bench's noise deck at tt and none kept:
+  - A quieter PMOS bias. The kick device in nbias (1.5/0.15 um) and the error pair of the common-mode loop (4 x 2/0.15 um) lead the noise of the tank common mode. With the kick device at 4 x 6/1 um and the pair at 8 x 6/0.5 um the gate common mode fell only from 77 to 50 nV/rtHz, because the core's gate resistors, the core devices and the common-mode sense resistors leave about 25 nV/rtHz on the tank and the 100 kohm feeds add 10 nV/rtHz of their own.
+  - Lower gate feeds from a stiff reference, on top of the quieter bias. 20 kohm with 100 pF on the reference gave 26 nV/rtHz, about 4 kohm with 100 pF 9.3 nV/rtHz, and about 1.2 kohm with 1 nF 4.8 nV/rtHz. Feeds of 4 kohm and below load the tank by 5 to 17%, and the reference capacitors would take 0.05 to 0.5 mm2.
+  - The gates fed from VDD through about 4 kohm, the stiffest quiet node on the macro: 9.1 nV/rtHz, with the same loading, and the varactor's C-V transition moved to the top of the VTUNE range.
+
+  An amplifier that holds the gate common mode was not tried, because single devices of 80 to 640 um2 at 25 to 200 uA read 4.6 to 10 nV/rtHz at 1 MHz (input-referred, tt), so an error pair alone would leave at least 6.5 nV/rtHz on the gates. The path needs a tank common mode that is quiet at 1 MHz, which a floating current-reuse tank with resistive common-mode sensing does not give, or a varactor arrangement that rejects the common mode without resistors of a few kohm on the gates.
+
 ## Buffers and dividers
 
 - **Self-biased first inverter dead at ss, -40 C.** At L = 0.15 um, Vthn + |Vthp| is about 1.6 V against a 1.62 V supply, so a trip-point bias sits in weak inversion with a gain of 0.24 at 3.2 GHz. The NMOS and PMOS gates are now coupled separately, the NMOS self-biased and the PMOS mirrored from an EN-gated res_high_po reference.
