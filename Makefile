@@ -5,7 +5,9 @@ export TMPDIR := /tmp
 # the venv that scripts/setup.sh makes, where there is one
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: all setup logic layout test whole signoff sweep-bands sweep-trip clean
+DRAWN := frolc_core frolc_varactor frolc_bank frolc_nbias frolc_pbias
+
+.PHONY: all setup logic layout extract picture test whole signoff sweep-bands sweep-trip clean
 
 all: logic
 
@@ -26,16 +28,26 @@ build/logic/frolc_logic.spice: build/logic/frolc_counter.v scripts/logic_spice.p
 layout:
 	python3 layout/frolc_layout.py
 
+# Magic's extraction of each drawn leaf, with its parallel devices merged for the benches
+extract: layout
+	for cell in $(DRAWN); do \
+	  signoff extract signoff/$$cell.toml $$cell && \
+	  python3 scripts/merge_parallel.py build/extracted/$$cell.spice build/extracted/merged/$$cell.spice || exit 1; \
+	done
+
+picture: layout
+	python3 layout/render.py
+
 # TESTS
 test:
 	python3 -m pytest -q tests
 	scripts/logic_bench.sh
 
 # MAIN JOB: the whole circuit at typical
-whole: logic
+whole: logic extract
 	signoff sim $(CONFIG) whole --corner tt
 
-signoff: logic
+signoff: logic extract
 	signoff run $(CONFIG)
 
 # LONG SWEEPS

@@ -119,3 +119,83 @@ another run.
      - ``band`` bench prints the switch peak with code 0 at every corner (project row
        ``bank_switch_peak``)
      - fixed; 1.56 V at ff_cold
+
+Review of the first circuit
+---------------------------
+
+The first circuit (commit cb71299) was read against its size comments and the waveforms of
+its CI run, with a few short schematic runs, and one reviewer with no part in the design read
+the specification, the plan and the circuits. Nine more cases came out (DR13 to DR21). The
+states below are from the runs named in each row, on the drawn and extracted leaves unless the
+row says schematic. Noise and FM figures are estimates from .noise with the bias nodes held at
+their oscillating averages.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 18 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering run
+     - state
+   * - DR13
+     - The varactor gates follow the tank common mode above the 0.47 MHz corner of their 100 kohm
+       feeds, 75 to 96 nV/rtHz at 1 MHz, about -100 dBc/Hz at tt and -96 dBc/Hz at ss_hot.
+     - high
+     - None kept. Three tries (a quieter PMOS bias, stiffer gate feeds, gates fed from VDD) are
+       recorded with the design failures; the best left 9 nV/rtHz and loaded the tank by 5%.
+     - ``tuning`` bench, project row ``tuning_gate`` at every corner
+     - open; DR13_STATE
+   * - DR14
+     - 20 kohm in series with VTUNE gives 18 to 23 nV/rtHz on VT, about -108 dBc/Hz at ss_hot.
+     - high
+     - About 100 ohm with 20 pF on VT, the same second-harmonic isolation at the pin.
+     - ``tuning`` bench, project row ``tuning_vt``
+     - fixed; DR14_STATE
+   * - DR15
+     - The code nearest 2.44 GHz at 0.9 V kept 9.7 MHz above 2483.5 MHz at ss_cold.
+     - high
+     - The model picks the covering code with the largest smaller margin, and a code covers only
+       with model margins of 1% or more.
+     - ``band`` bench, project row ``band_margin`` (25 MHz at every corner)
+     - fixed; DR15_STATE
+   * - DR16
+     - The model fits its fixed capacitance to an oscillator run of the kind it is compared with.
+     - medium
+     - Block susceptances from drive simulations, the coil with its resistance, no fitted term.
+     - ``model_agreement`` and all codes at both VTUNE ends
+     - open; the model is rebuilt with the phase model
+   * - DR17
+     - .noise across the cycle with only TP and TN held puts the gates at their bias levels.
+     - medium
+     - Every terminal of each noisy device held at its transient value.
+     - phase model, its known-answer test
+     - open; the phase model is not built
+   * - DR18
+     - Charge-injection ISF runs drift more than the injected shift unless they share one grid.
+     - medium
+     - One fixed grid, each injection restarted from one saved steady state.
+     - phase model, its linearity check and the CI time
+     - open; the phase model is not built
+   * - DR19
+     - ``signoff/sweeps.toml`` held every locked row but only the sweep benches.
+     - medium
+     - The sweep configuration moved to ``sweeps/``; ``.ci/run`` runs every configuration in
+       ``signoff/``.
+     - ``.ci/run``
+     - fixed
+   * - DR20
+     - Start-up waits on the bias chain; at ss_cold the common mode falls to 0.13 V.
+     - low
+     - Kicks in parallel from the EN edge. Three tries are recorded with the design failures.
+     - ``startup`` bench on the extracted core, project row ``startup_common_mode``
+     - open; DR20_STATE
+   * - DR21
+     - ``frolc_vco`` carried no wiring between the blocks.
+     - low
+     - Tank wiring of 23 fF (TP) and 24 fF (TN) at the ``frolc_vco`` level, from the floorplan's
+       route lengths.
+     - ``band`` bench on the extracted leaves
+     - fixed; DR21_STATE

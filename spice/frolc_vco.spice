@@ -19,8 +19,9 @@ xbufn tp lon en vdd vss frolc_buffer
 xdet tp tn vcm vrefamp vpk vrep en vdd vss frolc_peakdet
 
 * TANK WIRING
-* routes between the leaves, which signoff does not extract: about 150 um of 2 um
-* metal 4 a node from the core to the varactor, the bank, the buffers and the detector
-Cwtp tp vss 8f
-Cwtn tn vss 8f
+* Routes between the leaves, which signoff does not extract. The floorplan puts the
+* varactor and the bank 166 um (TP) and 178 um (TN) of route from the core, and about
+* 100 um more reach the buffers and the detector: 2 um metal 4 at 0.085 fF/um.
+Cwtp tp vss 23f
+Cwtn tn vss 24f
 .ends frolc_vco
