@@ -16,9 +16,10 @@ STOP = 440e-9
 
 def main():
     corner = spice.Corner()
-    # 5 uA into the sense node offsets the sensed common mode by about 50 mV;
-    # 1 uA into the current target moves it by about 23 mV
-    body = spice.vco_fixture(CODE, VTUNE) + f"""
+    # Biased from the start, so the slow common-mode tail of a cold start has gone before the
+    # steps. 5 uA into the sense node offsets the sensed common mode by about 50 mV, and 1 uA
+    # into the current target moves the source node by about 23 mV.
+    body = spice.vco_fixture(CODE, VTUNE, en_delay_ns=None, imbalance=0.1) + f"""
 icm 0 xv.vcm pwl(0 0 {CM_STEP} 0 {CM_STEP + 0.2e-9} 5u)
 ibias 0 xv.xnb.vtg pwl(0 0 {BIAS_STEP} 0 {BIAS_STEP + 0.2e-9} 1u)
 .control
@@ -36,6 +37,8 @@ echo "fig done = 1"
     time, columns = measure.read_columns(corner.folder / "loops.txt", ["cm", "sn"])
     cm_time, cm = measure.moving_average(time, columns["cm"], 0.42e-9)
     sn_time, sn = measure.moving_average(time, columns["sn"], 0.42e-9)
+    measure.settled_before(cm_time, cm, CM_STEP, BIAS_STEP)
+    measure.settled_before(sn_time, sn, BIAS_STEP, STOP)
     cm_window = (cm_time > CM_STEP - 40e-9) & (cm_time < BIAS_STEP)
     sn_window = sn_time > BIAS_STEP - 40e-9
     cm_overshoot = measure.overshoot_pct(cm_time[cm_window], cm[cm_window], CM_STEP, BIAS_STEP)

@@ -247,3 +247,21 @@ def two_step_sensitivities(frequency_values, first_node, second_node, smallest=1
         raise MeasurementError("the two steps moved the nodes alike, so the sensitivities are not separable")
     first_k, second_k = np.linalg.solve(steps, np.diff(frequencies))
     return float(first_k), float(second_k), float(steps[0, 0]), float(steps[1, 1])
+
+
+def settled_before(time, value, t_step, t_end, span=20e-9, share=0.1):
+    """Check that a node was settled before its step: the drift between the two spans
+    before t_step must stay under share of the step, taken from the last span before
+    t_end. Returns the drift and the step."""
+    time, value = _checked(time, value)
+    spans = [(t_step - 2 * span, t_step - span), (t_step - span, t_step), (t_end - span, t_end)]
+    means = []
+    for start, stop in spans:
+        chosen = value[(time >= start) & (time < stop)]
+        if chosen.size < 3:
+            raise MeasurementError("the record does not span the step")
+        means.append(float(np.mean(chosen)))
+    drift, step = abs(means[1] - means[0]), abs(means[2] - means[1])
+    if drift > share * step:
+        raise MeasurementError(f"drift of {drift:.3g} before a step of {step:.3g}: not settled")
+    return drift, step

@@ -333,3 +333,37 @@ def test_two_steps_need_separable_steps():
 def test_two_steps_reject_garbled_input(bad):
     with pytest.raises(measure.MeasurementError):
         measure.two_step_sensitivities(bad, [1.2, 1.23, 1.232], [0.9, 0.905, 0.95])
+
+
+# SETTLING BEFORE A STEP
+
+def step_record(tail=0.0, step=0.05):
+    time = np.arange(0.0, 400e-9, 0.1e-9)
+    value = 0.8 - tail * np.exp(-time / 60e-9) + np.where(time >= 200e-9, step, 0.0)
+    return time, value
+
+
+def test_settled_record_passes_with_its_step():
+    time, value = step_record(step=0.05)
+    drift, step = measure.settled_before(time, value, 200e-9, 400e-9)
+    assert drift == pytest.approx(0.0, abs=1e-12)
+    assert measure.settled_before(*step_record(tail=0.3, step=0.2), 200e-9, 400e-9)[1] > 0.2
+    assert step == pytest.approx(0.05, rel=1e-6)
+
+
+def test_settled_reads_a_falling_step_too():
+    time, value = step_record(step=-0.03)
+    assert measure.settled_before(time, value, 200e-9, 400e-9)[1] == pytest.approx(0.03, rel=1e-6)
+
+
+def test_drifting_record_fails():
+    # a start-up tail of 0.3 V and 60 ns still moves 5 mV between the spans, against a 20 mV step
+    time, value = step_record(tail=0.3, step=0.02)
+    with pytest.raises(measure.MeasurementError):
+        measure.settled_before(time, value, 200e-9, 400e-9)
+
+
+def test_settled_needs_the_spans():
+    time, value = step_record()
+    with pytest.raises(measure.MeasurementError):
+        measure.settled_before(time[:1000], value[:1000], 200e-9, 400e-9)

@@ -61,29 +61,50 @@ wire loads (no block is drawn yet, so no figure comes from an extracted layout).
 | flag_comparator_current | at most 20 | 9.4454 | uA | tt | met on the schematic |
 <!-- results: end -->
 
+## Layout
+
+`layout/frolc_layout.py` (`make layout`) draws the five leaves of the core with klayout.db and writes one GDS each under `build/layout`, with a floorplan cell that places them as mirrored halves about the tank axis. The coil stays a lumped model outside the drawn core. Each leaf has its own configuration of kind analog in `signoff/`, which checks DRC (the kit's KLayout deck and Magic) and LVS and holds one row on the block alone. The areas are those that signoff reports.
+
+| leaf | area (um2) | matching as drawn | own row |
+|---|---|---|---|
+| frolc_core | 19990 | MN and MP interdigitated, mirrored halves about the axis | MN drive at a class-C peak |
+| frolc_varactor | 30205 | both varactor halves interdigitated in one well on VT | tuning span at 2.45 GHz |
+| frolc_bank | 18349 | units in common-centroid order by band bit, dummies at the row ends | capacitance step of one unit |
+| frolc_nbias | 8084 | sense pair ABBA, mirrors interdigitated with their diodes | VBN drive at start-up |
+| frolc_pbias | 4860 | error pair ABBA with its resistors, mirrors interdigitated | VBP pulled to VDD with EN low |
+
+The floorplan (`doc/layout.png`, rendered by `layout/render.py` with `make picture`) spans 321 by 460 um. The wiring between the leaves is not extracted, so `spice/frolc_vco.spice` carries it as 23 fF on TP and 24 fF on TN, from the floorplan's route lengths.
+
+![floorplan](doc/layout.png)
+
+The benches simulate each drawn leaf from Magic's extraction (capacitance only), in which `scripts/merge_parallel.py` writes identical parallel devices as one instance with m (`make extract`). As extracted, the leaves made a tank transient 17 times slower than the schematic, most of it from the 174 varactor units. Merged, the tank runs 1.8 times slower than the schematic, and a 30 ns run at tt gave the same frequency and swing as the unmerged netlist within 2 parts in 10^9. The buffers, the dividers, the detector, the comparator and the logic are not drawn and run from their schematics.
+
 ## Tools
 
-The project needs the tools that come with this machine: ngspice, Icarus Verilog, Yosys with read_slang, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff run signoff/frolc.toml` runs every bench of the specification at the four corners and judges each figure. Only its last line, SIGNOFF PASS, means signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason.
+The project needs the tools that come with this machine: ngspice, Magic, Netgen and KLayout (through signoff), Icarus Verilog, Yosys with read_slang, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. The klayout Python module comes from PyPI through `requirements.txt`. `signoff run signoff/frolc.toml` runs every bench of the specification at the four corners and judges each figure, and `signoff run signoff/frolc_core.toml` (and the other leaves) checks a drawn leaf. Only the last line, SIGNOFF PASS, means signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason.
 
 Two commands set up a fresh machine (Debian packages and a Python venv, through `scripts/setup.sh`) and run the work:
 
 ```
 bash scripts/setup.sh && make whole    # main job: the whole circuit at tt; prints LO frequency, swing, count and AMPLOW
-bash scripts/setup.sh && make test     # the tests: pytest for the measurement code, the counter's benches in Icarus
+bash scripts/setup.sh && make test     # the tests: pytest for the measurement code and the netlist merge, the counter's benches in Icarus
 ```
 
-`bash .ci/run` does both set-up and tests, then runs `signoff run signoff/frolc.toml` and prints `signoff/pending`; on a clean clone with an empty HOME it took 25.1 minutes on 8 cores (run on 2026-12-25, commit 6242a57). The long sweeps run with `make sweep-bands` (all eight codes at VTUNE 0.3 and 1.5 V, every corner) and `make sweep-trip` (the flag's trip amplitude on a slow ramp, every corner); they use `signoff sim` on `signoff/sweeps.toml`, which judges no row.
+`bash .ci/run` does both set-up and tests, draws and extracts the leaves, then runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. CI_TIME The long sweeps run with `make sweep-bands` (all eight codes at VTUNE 0.3 and 1.5 V, every corner) and `make sweep-trip` (the flag's trip amplitude on a slow ramp, every corner); they use `signoff sim` on `sweeps/frolc_sweeps.toml`, which judges no row. The corner crossings of `doc/crossings.md` use `sweeps/crossings.toml`.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the levels `frolc_vco` (the loaded oscillator) and `frolc_top` |
+| `layout/` | the layout script of the five leaves and the floorplan, and the picture's renderer |
 | `rtl/`, `tb/` | the counter logic and its benches |
 | `benches/` | ngspice decks and the Python command benches that signoff runs |
-| `frolc/` | measurement code and the frequency model |
-| `scripts/` | set-up, synthesis, the SPICE writer for the synthesised logic, the logic bench, and the generators of the results table above and the datasheet's band tables |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review table and design failures |
+| `frolc/` | measurement code, phase-noise arithmetic and the frequency model |
+| `scripts/` | set-up, synthesis, the SPICE writer for the synthesised logic, the logic bench, the merge of extracted netlists, and the generators of the results table above and the datasheet's band tables |
+| `signoff/` | the configurations (`frolc.toml` and one for each drawn leaf), the locked limits and the pending list |
+| `sweeps/` | configurations for the long sweeps and the corner crossings, which judge nothing in CI |
+| `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | design review table, design failures, corner crossings, datasheet and the floorplan picture |
 
-The SPICE netlist of the logic (`build/logic/frolc_logic.spice`) is generated by `scripts/logic_spice.py` from the Yosys netlist and is not committed.
+The SPICE netlist of the logic (`build/logic/frolc_logic.spice`) is generated by `scripts/logic_spice.py` from the Yosys netlist and is not committed. GDS and extracted netlists stay under `build/`.
