@@ -73,6 +73,19 @@ def stack(pen, bottom, top, x0, y0, x1, y1):
         cuts(pen, cut, x0 + margin, y0 + margin, x1 - margin, y1 - margin, size, space)
 
 
+def implants(pen, model, left, right, w, tap):
+    """Source and drain implant over the diffusion, the opposite one over its tap, the well and the threshold layer."""
+    n_type = model.startswith("sky130_fd_pr__nfet")
+    pen.box("nsdm" if n_type else "psdm", left - 0.125, -0.125, right + 0.125, w + 0.125)
+    pen.box("psdm" if n_type else "nsdm", tap[0] - 0.125, tap[1] - 0.125, tap[2] + 0.125, tap[3] + 0.125)
+    if not n_type:
+        pen.box("nwell", left - 0.3, tap[1] - 0.3, right + 0.3, w + 0.3)
+    if model.endswith("_lvt"):
+        pen.box("lvtn", left - 0.18, -0.18, right + 0.18, w + 0.18)
+    if model.endswith("_hvt"):
+        pen.box("hvtp", left - 0.18, -0.18, right + 0.18, w + 0.18)
+
+
 # DEVICES
 
 def mos(pen, model, w, l, nf, dummies=1):
@@ -88,21 +101,13 @@ def mos(pen, model, w, l, nf, dummies=1):
     strip = [index * pitch for index in range(count + 1)]
     gate = [(index + 0.5) * pitch for index in range(count)]
     real = range(dummies, dummies + nf)
-    n_type = model.startswith("sky130_fd_pr__nfet")
     left, right = -0.165, strip[-1] + 0.165
 
     # diffusion, implants, wells
     pen.box("diff", left, 0, right, w)
     tap = (left, -2.11, right, -1.70)
     pen.box("tap", *tap)
-    pen.box("nsdm" if n_type else "psdm", left - 0.125, -0.125, right + 0.125, w + 0.125)
-    pen.box("psdm" if n_type else "nsdm", tap[0] - 0.125, tap[1] - 0.125, tap[2] + 0.125, tap[3] + 0.125)
-    if not n_type:
-        pen.box("nwell", left - 0.3, tap[1] - 0.3, right + 0.3, w + 0.3)
-    if model.endswith("_lvt"):
-        pen.box("lvtn", left - 0.18, -0.18, right + 0.18, w + 0.18)
-    if model.endswith("_hvt"):
-        pen.box("hvtp", left - 0.18, -0.18, right + 0.18, w + 0.18)
+    implants(pen, model, left, right, w, tap)
 
     # gates
     for index, x in enumerate(gate):
@@ -478,7 +483,6 @@ def row(pen, model, w, l, islands, body):
     tracks below the row, gate nets met2 tracks above it, and the body tap lies at the bottom.
     Returns the tracks as (net, y0, y1, x1)."""
     pitch = snap(l + 0.33)
-    n_type = model.startswith("sky130_fd_pr__nfet")
     strips, gates, x = [], [], 0.0
     for nets, gate_nets in islands:
         assert len(gate_nets) == len(nets) - 1
@@ -503,12 +507,7 @@ def row(pen, model, w, l, islands, body):
     tracks = []
 
     # implants and wells
-    pen.box("nsdm" if n_type else "psdm", left - 0.125, -0.125, right + 0.125, w + 0.125)
-    pen.box("psdm" if n_type else "nsdm", tap[0] - 0.125, tap[1] - 0.125, tap[2] + 0.125, tap[3] + 0.125)
-    if not n_type:
-        pen.box("nwell", left - 0.3, tap[1] - 0.3, right + 0.3, w + 0.3)
-    if model.endswith("_lvt"):
-        pen.box("lvtn", left - 0.18, -0.18, right + 0.18, w + 0.18)
+    implants(pen, model, left, right, w, tap)
 
     # gates, each contacted on its own track
     for x, net, dummy, index in gates:
