@@ -14,7 +14,7 @@ vtp tp 0 {vdd/2}
 vtn tn 0 {vdd/2}
 ikick vbp 0 pwl(0 30u 5n 30u 7n 0)
 cgate vbp vdd 0.3p
-xpbias en vcm vmid vbp tp tn vdd vss frolc_pbias
+xpbias en vcm vmid vmid vbp tp tn vdd vss frolc_pbias
 
 .control
 set num_threads=1

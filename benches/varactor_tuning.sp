@@ -9,12 +9,12 @@ vss vss 0 0
 vtunelow vtunelow 0 0.3
 vtplow tplow 0 dc 0.9 ac 0.5
 vtnlow tnlow 0 dc 0.9 ac 0.5 180
-xlow tplow tnlow vtunelow vmidlow vdd vss frolc_varactor
+xlow tplow tnlow vtunelow vmidlow vprelow vdd vss frolc_varactor
 
 vtunehigh vtunehigh 0 1.5
 vtphigh tphigh 0 dc 0.9 ac 0.5
 vtnhigh tnhigh 0 dc 0.9 ac 0.5 180
-xhigh tphigh tnhigh vtunehigh vmidhigh vdd vss frolc_varactor
+xhigh tphigh tnhigh vtunehigh vmidhigh vprehigh vdd vss frolc_varactor
 
 .control
 set num_threads=1

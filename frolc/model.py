@@ -106,7 +106,7 @@ echo "fig done = 1"
 
 def varactor_capacitance(corner, frequency, amplitude):
     sweep = [(vtune, f"alter vtune dc={vtune}") for vtune in VTUNE_POINTS]
-    instance = f"vtune vtune 0 dc {VTUNE_POINTS[0]}\nxvar tp tn vtune vmid vdd 0 frolc_varactor"
+    instance = f"vtune vtune 0 dc {VTUNE_POINTS[0]}\nxvar tp tn vtune vmid vpre vdd 0 frolc_varactor"
     return _drive(corner, "varactor", instance, frequency, amplitude, sweep)
 
 

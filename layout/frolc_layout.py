@@ -713,7 +713,7 @@ def frolc_nbias(layout):
 # FROLC_PBIAS
 
 def frolc_pbias(layout):
-    nets = ["en", "enb", "vcm", "vmid", "tp", "tn", "tref", "td", "vtail", "d1", "d2", "pm", "sr", "vbp",
+    nets = ["en", "enb", "vcm", "vmid", "vpre", "tp", "tn", "tref", "td", "vtail", "d1", "d2", "pm", "sr", "vbp",
             "vss", "vdd"]
     floor = Floor(layout.create_cell("frolc_pbias"), nets)
     pfet, nfet = "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8"
@@ -721,8 +721,8 @@ def frolc_pbias(layout):
     # enable and precharge clamp
     floor.place(single, nfet, 0.42, 0.15, "en", "enb", "vss", "vss")
     floor.place(single, pfet, 0.84, 0.15, "en", "enb", "vdd", "vdd")
-    floor.place(single, nfet + "_lvt", 1, 0.15, "enb", "tp", "vmid", "vss")
-    floor.place(single, nfet + "_lvt", 1, 0.15, "enb", "tn", "vmid", "vss")
+    floor.place(single, nfet + "_lvt", 1, 0.15, "enb", "tp", "vpre", "vss")
+    floor.place(single, nfet + "_lvt", 1, 0.15, "enb", "tn", "vpre", "vss")
 
     # start-up kick
     floor.place(single, pfet, 1, 0.15, "en", "vbp", "vdd", "vdd")
@@ -751,7 +751,7 @@ def frolc_pbias(layout):
     floor.place(resistor, 0.35, 47, 2, ("tref", "td"))
     floor.place(resistor, 0.69, 6.1, 2, ("vdd", "sr"), 2.2)
 
-    return floor.finish(["en", "vcm", "vmid", "vbp", "tp", "tn", "vdd", "vss"])
+    return floor.finish(["en", "vcm", "vmid", "vpre", "vbp", "tp", "tn", "vdd", "vss"])
 
 
 # FROLC_VARACTOR
@@ -901,6 +901,7 @@ def frolc_varactor(layout):
     ladder_block(pen.moved(-96.0, 0), 15)
     ladder_block(pen.moved(mirror=True).moved(-96.0, 0), 23)
     pen.box("m2", -99.5, 46.7, 99.5, 47.3)
+    pin(pen, "m2", (-0.5, 46.7, 0.5, 47.3), "vpre")
     pin(pen, "m1", (-101.6, LADDER_Y - 0.175, -100.4, LADDER_Y + 0.175), "vdd")
     stack(pen, "m1", "m3", 100.4, LADDER_Y - 0.7, 101.6, LADDER_Y + 0.7)
     pen.box("m3", 100.4, 0.0, 101.6, LADDER_Y + 0.7)

@@ -1,12 +1,14 @@
 * frolc_varactor
-.subckt frolc_varactor tp tn vtune vmid vdd vss
+.subckt frolc_varactor tp tn vtune vmid vpre vdd vss
 
 * ALWAYS-ON REFERENCE
-* six 150 kohm segments, 2 uA at 1.8 V; taps at 4/6 (1.2 V) for the varactor gates and 3/6 for VDD/2
+* six 150 kohm segments, 2 uA at 1.8 V; taps at 4/6 (1.2 V) for the varactor gates and 3/6 for VDD/2.
+* The 3/6 tap itself (VPRE) feeds the precharge clamp, so that the leakage of MP, which the
+* clamp sinks while EN is low, stays off the filtered VMID of the common-mode loop.
 xr1 vdd r5 vss sky130_fd_pr__res_high_po w=0.35 l=160
 xr2 r5 r4 vss sky130_fd_pr__res_high_po w=0.35 l=160
-xr3 r4 r3 vss sky130_fd_pr__res_high_po w=0.35 l=160
-xr4 r3 r2 vss sky130_fd_pr__res_high_po w=0.35 l=160
+xr3 r4 vpre vss sky130_fd_pr__res_high_po w=0.35 l=160
+xr4 vpre r2 vss sky130_fd_pr__res_high_po w=0.35 l=160
 xr5 r2 r1 vss sky130_fd_pr__res_high_po w=0.35 l=160
 xr6 r1 vss vss sky130_fd_pr__res_high_po w=0.35 l=160
 
@@ -14,7 +16,7 @@ xr6 r1 vss vss sky130_fd_pr__res_high_po w=0.35 l=160
 * 300 kohm and 10 pF: 53 kHz, far below the 1 MHz offset
 xrfg r4 vgb vss sky130_fd_pr__res_high_po w=0.35 l=320
 xcfg vgb vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=2
-xrfm r3 vmid vss sky130_fd_pr__res_high_po w=0.35 l=320
+xrfm vpre vmid vss sky130_fd_pr__res_high_po w=0.35 l=320
 xcfm vmid vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=2
 
 * TUNING NODE

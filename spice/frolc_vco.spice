@@ -3,13 +3,13 @@
 
 * TANK
 xcoil tp tn frolc_coil
-xvar tp tn vtune vmid vdd vss frolc_varactor
+xvar tp tn vtune vmid vpre vdd vss frolc_varactor
 xbank tp tn band0 band1 band2 vmid vdd vss frolc_bank
 
 * CORE AND BIAS
 xcore tp tn vbn vbp sn vdd vss frolc_core
 xnb en sn vbn vbp vdd vss frolc_nbias
-xpb en vcm vmid vbp tp tn vdd vss frolc_pbias
+xpb en vcm vmid vpre vbp tp tn vdd vss frolc_pbias
 xcms tp tn vcm vss frolc_cmsense
 
 * TANK LOADS

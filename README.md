@@ -84,7 +84,7 @@ with estimated wire loads.
 | frolc_varactor | 30205 | both varactor halves interdigitated in one well on VT | tuning span at 2.45 GHz |
 | frolc_bank | 18349 | units in common-centroid order by band bit, dummies at the row ends | capacitance step of one unit |
 | frolc_nbias | 8084 | sense pair ABBA, mirrors interdigitated with their diodes | VBN drive at start-up |
-| frolc_pbias | 4860 | error pair ABBA with its resistors, mirrors interdigitated | VBP pulled to VDD with EN low |
+| frolc_pbias | 4973 | error pair ABBA with its resistors, mirrors interdigitated | VBP pulled to VDD with EN low |
 
 The floorplan (`doc/layout.png`, rendered by `layout/render.py` with `make picture`) spans 321 by 460 um. The wiring between the leaves is not extracted, so `spice/frolc_vco.spice` carries it as 23 fF on TP and 24 fF on TN, from the floorplan's route lengths.
 

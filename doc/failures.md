@@ -14,7 +14,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Gate bias that could not reach 1 V at ss, 85 C.** The sense pair fed VBN from its own drain, so VBN could not rise above the pair's tail node, about 0.88 V at 1.62 V. The core then held only 0.47 mA and the oscillation died at VTUNE 0.3 V (0.0046 V of swing). A run with VBN forced to 1.0 V gave 0.70 V. VBN is now fed by a PMOS source of 11 units that stays saturated to about 1.1 V, and the pair's other half sinks from it through an NMOS mirror of 3.
 - **Standard PMOS reference diode at ss, 85 C.** The first unit reference under a pfet_01v8 diode took 1.0 V of Vsg at 1.62 V and gave 8 uA instead of 18 uA, and the pair sat 1.1 V above its inputs. The reference, its mirrors and the sense pair are now pfet_01v8_lvt.
 - **Sense pair that balanced at the wrong current.** With 6 units into VBN and a mirror of 2, the balanced pair left the replica a third of the current the target asks for, so the core source node settled 30 mV low and the loop stayed near its rail. The source is now 11 units and the mirror 3: balanced, the pair leaves the replica its share at the target current. In a schematic run at tt (code 2, VTUNE 0.9 V) the nbias block now draws 138 uA against its 60 uA budget, and the core 1.37 mA against 1.2 mA.
-- **Swing after a re-enable at ss_hot (open).** After EN is low for 100 ns and high again, the swing 250 ns later is 3.0% under the swing before (0.782 against 0.806 V), at the edge of the 3% row; the other corners stay within 1.1%. While EN is low the precharge clamp sinks the off-state leakage of MP into VMID, which rose from 0.813 to 0.851 V in a run at ss_hot and recovers only through 300 kohm and 10 pF. The common-mode loop then holds the tank 30 mV higher, and the envelope is still settling at the end of the run (0.840 V at 400 ns, 0.782 V at 480 ns). The clamp needs a reference of its own, so that the loop's VMID is left alone.
+- **Swing after a re-enable at ss_hot.** After EN was low for 100 ns and high again, the swing 250 ns later came back 3.0% under the swing before (0.782 against 0.806 V, extracted core). While EN is low the precharge clamp sinks the off-state leakage of MP, and it was tied to VMID, which rose from 0.813 to 0.851 V in a run at ss_hot and recovers only through 300 kohm and 10 pF. The common-mode loop then held the tank 30 mV higher. The clamp now takes VPRE, the unfiltered VDD/2 tap of the reference ladder, and the swing comes back within 0.4% at every corner.
 - **Weak precharge clamp.** The standard NMOS clamps saw only about VDD/2 of gate drive over VMID and left the tank 0.13 to 0.18 V off VMID after 100 ns at ss (a schematic run of pbias alone). They are now low-threshold devices of the same size.
 - **Common mode at start-up (open).** At ss_cold the NMOS gate reaches threshold about 40 ns after EN while the PMOS gate is still near VDD, since the kick into the PMOS replica flows only once VBN is above an NMOS threshold. The tank common mode falls to 0.13 V before the PMOS conducts (excursion 0.68 V against 0.1 V; 0.43 to 0.45 V at the other corners). Three tries, none kept: 0.8 pF from the inverted EN onto VBP moved VBP by 0.55 V at the edge, but the step coupled into TN through the PMOS coupling capacitor and the common mode still fell to 0.29 V; a fixed kick of 4 reference units into the PMOS replica cut the excursion at ss_cold to 0.31 V and t90 to 86 ns, but the common-mode loop, with a gain near 3, could not trim the fixed kick and left the common mode 0.17 V high in steady state; a PMOS in series with the NMOS gate source, gated by VBP so that the NMOS waits for the PMOS, kept the core from starting at ss_cold and ff_cold. The common-mode loop needs more gain before this row can be met.
 - **Model about 1% low at tt (open).** The sweep of all eight codes puts the model 0.87 to 1.02% under the loaded VCO at tt, worst at code 0 and VTUNE 0.3 V, with the same sign at every code; the band bench judged only the picked code (0.97%) and missed it. An error of one sign across all codes points at the fixed part of the tank capacitance that the block simulations give the model; the cause is not traced yet, so there is no fix yet.
