@@ -8,19 +8,9 @@ from frolc import measure, model, spice
 def switch_peak(corner):
     """Highest voltage on the switch nodes of a band-bank unit with every unit off."""
     # every unit sees the same swing with code 0; extraction names the nets of xu0 only
-    nodes = [f"v(xv.xbank.{spice.inner_node(corner, 'frolc_bank', f'xu0.{side}')})" for side in ("a", "b")]
-    body = spice.vco_fixture(0, model.VTUNE_HIGH, en_delay_ns=None, imbalance=0.1) + f"""
-.control
-set num_threads=1
-save {" ".join(nodes)}
-tran 4p 160n
-linearize {" ".join(nodes)}
-wrdata switch.txt {" ".join(nodes)}
-echo "fig done = 1"
-.endc
-"""
-    spice.run(corner, "switch", spice.deck("frolc bank switch voltage", corner, body), ["done"])
-    time, columns = measure.read_columns(corner.folder / "switch.txt", [str(i) for i in range(len(nodes))])
+    nodes = [f"xv.xbank.{spice.inner_node(corner, 'frolc_bank', f'xu0.{side}')}" for side in ("a", "b")]
+    netlist = spice.vco_fixture(0, model.VTUNE_HIGH, en_delay_ns=None, imbalance=0.1)
+    time, columns = spice.record(corner, "switch", "frolc bank switch voltage", netlist, nodes, 160)
     late = time > 120e-9
     return measure.worst([np.max(values[late]) for values in columns.values()], "high")
 

@@ -17,19 +17,9 @@ def main():
               f"{EN_RISE} 0 {EN_RISE + 0.5e-9} {{vdd}})")
     # The clamp leaves the tank balanced to a few uV, where a simulation without
     # noise would not restart, so 1 fC into TP at the EN edge stands in for the noise.
-    body = spice.vco_fixture(CODE, VTUNE, imbalance=0.1, enable=enable) + f"""
-ikick 0 tp pulse(0 10u {EN_RISE} 10p 10p 80p 1)
-.control
-set num_threads=1
-save v(tp) v(tn)
-tran 4p {STOP * 1e9:.0f}n
-linearize v(tp) v(tn)
-wrdata reenable.txt v(tp) v(tn)
-echo "fig done = 1"
-.endc
-"""
-    spice.run(corner, "reenable", spice.deck("frolc re-enable", corner, body), ["done"])
-    time, node = measure.read_columns(corner.folder / "reenable.txt", ["tp", "tn"])
+    netlist = spice.vco_fixture(CODE, VTUNE, imbalance=0.1, enable=enable)
+    netlist += f"ikick 0 tp pulse(0 10u {EN_RISE} 10p 10p 80p 1)\n"
+    time, node = spice.record(corner, "reenable", "frolc re-enable", netlist, ["tp", "tn"], STOP * 1e9)
     differential = node["tp"] - node["tn"]
 
     before = measure.swing(time, differential, EN_FALL - 40e-9, EN_FALL)

@@ -12,18 +12,8 @@ STOP_NS = 400
 
 def main():
     corner = spice.Corner()
-    body = spice.vco_fixture(CODE, VTUNE) + f"""
-.control
-set num_threads=1
-save v(tp) v(tn)
-tran 4p {STOP_NS}n
-linearize v(tp) v(tn)
-wrdata startup.txt v(tp) v(tn)
-echo "fig done = 1"
-.endc
-"""
-    spice.run(corner, "startup", spice.deck("frolc start-up", corner, body), ["done"])
-    time, node = measure.read_columns(corner.folder / "startup.txt", ["tp", "tn"])
+    time, node = spice.record(corner, "startup", "frolc start-up", spice.vco_fixture(CODE, VTUNE),
+                              ["tp", "tn"], STOP_NS)
     differential = node["tp"] - node["tn"]
     stop = STOP_NS * 1e-9
     final = measure.swing(time, differential, start=stop - 100e-9)

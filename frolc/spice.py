@@ -5,6 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from frolc import measure
+
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^fig (\w+) = (\S+)\s*$")
 
@@ -77,6 +79,23 @@ def run(corner, name, text, figures=(), minutes=20):
     if missing:
         raise SimulationError(f"{name}: no value for {', '.join(missing)}; see {log}")
     return found
+
+
+def record(corner, name, title, netlist, nodes, stop_ns, step="4p"):
+    """Transient of netlist, saving the voltages of nodes; returns time and a column each."""
+    vectors = " ".join(f"v({node})" for node in nodes)
+    body = netlist + f"""
+.control
+set num_threads=1
+save {vectors}
+tran {step} {stop_ns:.0f}n
+linearize {vectors}
+wrdata {name}.txt {vectors}
+echo "fig done = 1"
+.endc
+"""
+    run(corner, name, deck(title, corner, body), ["done"])
+    return measure.read_columns(corner.folder / f"{name}.txt", list(nodes))
 
 
 def vco_fixture(code, vtune, en_delay_ns=5.0, imbalance=1e-3, enable=None):
