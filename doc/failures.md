@@ -29,14 +29,19 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
   An amplifier that holds the gate common mode was not tried, because single devices of 80 to 640 um2 at 25 to 200 uA read 4.6 to 10 nV/rtHz at 1 MHz (input-referred, tt), so an error pair alone would leave at least 6.5 nV/rtHz on the gates. The path needs a tank common mode that is quiet at 1 MHz, which a floating current-reuse tank with resistive common-mode sensing does not give, or a varactor arrangement that rejects the common mode without resistors of a few kohm on the gates.
 
+  A centre-tapped coil with a capacitor at the tap was then put into a copy of the bench's gate noise deck at tt (extracted core, coil halves coupled with k = 0.6, an ideal capacitor). There the tank common mode is a node of about 170 ohm at 1 MHz, held by the two core devices and the common-mode loop and driven by the noise of the bias nodes through the plant's gain of about 15. 100 pF at the tap moved the tank common mode only from 108 to 107 nV/rtHz, 1 nF to 52 nV/rtHz and 10 nF to 5.9 nV/rtHz, so a tap capacitor of any size that the macro can hold does not quiet it. The same deck puts the nbias kick device (60 nV/rtHz of gate common mode) and the error pair of the common-mode loop (33 nV/rtHz) ahead of every other source.
+
 ## Buffers and dividers
 
 - **Self-biased first inverter dead at ss, -40 C.** At L = 0.15 um, Vthn + |Vthp| is about 1.6 V against a 1.62 V supply, so a trip-point bias sits in weak inversion with a gain of 0.24 at 3.2 GHz. The NMOS and PMOS gates are now coupled separately, the NMOS self-biased and the PMOS mirrored from an EN-gated res_high_po reference.
 - **DC offset behind the class-A stages.** A DC-coupled second stage missed the next stage's trip point by 0.3 V, which was dead at ss_hot and gave 35 to 53% duty. Stage 3 is now AC-coupled and self-biased at its own trip point, and the output stages are built from the same unit inverter.
-- **Tank load of 27 to 37 kohm from the buffer.** The feedback resistor is Miller-divided by the stage gain. It is now split into R, C to ground and R, which lifts the load to 79 kohm or more.
-- **LO duty under mismatch at ss_cold (open).** Over 20 mismatch samples the duty of the LOP chain reaches 44.5% (sigma 1.6%), because the nominal duty there already sits at 47 to 48%. A foot under the first output stage, to match the one under the third stage, moved the worst sample to 40.8% and was not kept, so the offset does not come from that foot.
-- **3.2 GHz division under mismatch at ss_cold (open).** In 6 of 20 mismatch samples the chain gave no DIV16 edge with 3.2 GHz and 0.3 V peak at the buffer input. The 2.45 GHz chain divides in every sample. Not traced yet.
-- **Leakage of a disabled chain at fast devices and 85 C (open).** The corner crossing at 1.62 V read 204 nA against 100 nA, through the 1 um PMOS fingers of the first, second and fourth stages.
+- **Tank load of 27 to 37 kohm from the buffer.** The feedback resistor is Miller-divided by the stage gain. It is now split into R, C to ground and R, which lifts the load to 77 kohm or more.
+- **LO duty under mismatch at ss_cold.** Over 20 mismatch samples the duty of the LOP chain reached 44.5% (sigma 1.6%), because the nominal duty there already sat at 47 to 48%. Runs with mismatch in one stage at a time gave sigma 0.99% from the third stage, 0.88% from the fourth and 0.42% from the fifth, almost all of it the 0.84 um NMOS fingers, which the kit gives 24 mV of threshold sigma against 13 mV for one 1.68 um finger. The self-biased third stage sets a duty near its trip point over VDD (48% at -40 C, 50% at 85 C), and the rise and fall imbalance of the output stages added to that drift. The third stage is now twice the old unit inverter with a single 1.68 um NMOS, the fourth stage has one 1.26 um NMOS under slower PMOS, and the fifth has seven PMOS fingers over 0.98 um NMOS, so the output stages lift the duty by 1 to 2%. The worst sample at ss_cold is now 47.8% (sigma 0.92%). Tries not kept:
+  - A foot under the first output stage, to match the one under the third stage, moved the worst sample to 40.8%.
+  - The third stage biased from OUT cut sigma to 0.68%, but three inverters and the 28 kohm feedback made a ring oscillator, so the LO toggled with no tank signal and would give a false count in test mode.
+  - A smaller fourth stage (two PMOS fingers, one 0.84 um NMOS) narrowed the corner spread but raised sigma to 1.5 to 1.9% at ss_cold.
+- **3.2 GHz division under mismatch at ss_cold.** In 6 of 20 mismatch samples the chain gave no DIV16 edge with 3.2 GHz and 0.3 V peak at the buffer input. Those were the samples where the buffer's output stage could not finish its edges: the LO peaked at 1.15 to 1.36 V with 31 to 40% duty, and the TSPC failed, or its output stayed low for only 190 to 225 ps, about what a minimum-size static stage needs at ss, -40 C (190 ps with nominal devices). The buffer change for the duty rows brings the LO there to 1.52 to 1.60 V and 45 to 51%, and the clock inverters and the forward path of both latches of the static stage are now twice minimum, which lets it work down to about 125 ps of low clock for about 40 uA more. Tries not kept: a wider TSPC evaluation foot (it loads the LO further and left one sample failing), an inverter ahead of the TSPC (its output fell only to 0.6 V in the worst sample), and a falling-edge TSPC (its PMOS evaluation stack was too slow at ss, -40 C for samples near nominal).
+- **Leakage of a disabled chain at fast devices and 85 C.** The corner crossing at 1.62 V read 204 nA against 100 nA, through the 1 um PMOS fingers of the first, second and fourth stages. The first two stages now have EN-gated feet, so FIRST and SECOND rise to VDD and their PMOS fingers see no drain-source voltage, and the fourth-stage PMOS is drawn at L = 0.17 um, which leaks about 2 nA/um there against 26 nA/um at 0.15 um. The chain now draws 8.2 nA at ff, 85 C, 1.62 V. Drawing the PMOS of the first two stages at L = 0.18 um in place of the feet also cut their leakage, but the larger gates lowered the tank load resistance at ss_cold to 70 kohm.
 - **TSPC dividing by 3 at ss, -40 C with low MIM.** The precharge of node B (one 0.84 um PMOS) could not finish in the low phase of the clock. It is now two 1 um fingers.
 
 ## Logic and benches
