@@ -19,22 +19,12 @@ def main():
     # Biased from the start, so the slow common-mode tail of a cold start has gone before the
     # steps. 5 uA into the sense node offsets the sensed common mode by about 50 mV, and 1 uA
     # into the current target moves the source node by about 23 mV.
-    body = spice.vco_fixture(CODE, VTUNE, en_delay_ns=None, imbalance=0.1) + f"""
+    netlist = spice.vco_fixture(CODE, VTUNE, en_delay_ns=None, imbalance=0.1) + f"""
 icm 0 xv.vcm pwl(0 0 {CM_STEP} 0 {CM_STEP + 0.2e-9} 5u)
 ibias 0 xv.xnb.vtg pwl(0 0 {BIAS_STEP} 0 {BIAS_STEP + 0.2e-9} 1u)
-.control
-set num_threads=1
-save v(tp) v(tn) v(xv.sn)
-tran 4p {STOP * 1e9:.0f}n
-let cm = (v(tp) + v(tn)) / 2
-let sn = v(xv.sn)
-linearize cm sn
-wrdata loops.txt cm sn
-echo "fig done = 1"
-.endc
 """
-    spice.run(corner, "loops", spice.deck("frolc bias loops", corner, body), ["done"])
-    time, columns = measure.read_columns(corner.folder / "loops.txt", ["cm", "sn"])
+    time, node = spice.record(corner, "loops", "frolc bias loops", netlist, ["tp", "tn", "xv.sn"], STOP * 1e9)
+    columns = {"cm": (node["tp"] + node["tn"]) / 2, "sn": node["xv.sn"]}
     cm_time, cm = measure.moving_average(time, columns["cm"], 0.42e-9)
     sn_time, sn = measure.moving_average(time, columns["sn"], 0.42e-9)
     measure.settled_before(cm_time, cm, CM_STEP, BIAS_STEP)

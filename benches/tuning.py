@@ -26,21 +26,12 @@ def step_run(corner, code):
     gates = "\n".join(f"ig{index} 0 {node} pwl(0 0 {GATE_EDGE} 0 {GATE_EDGE + 0.2e-9} {GATE_CURRENT})"
                       for index, node in enumerate(GATES))
     saved = ["tp", "tn", "xv.xvar.vt", *GATES, *HELD[:-1]]
-    body = spice.vco_fixture(code, tune, en_delay_ns=None, imbalance=0.1) + gates + f"""
-.control
-set num_threads=1
-save {" ".join(f"v({node})" for node in saved)}
-tran 4p {STOP * 1e9:.0f}n
-let vd = v(tp) - v(tn)
-let gcm = (v({GATES[0]}) + v({GATES[1]})) / 2
-linearize vd gcm {" ".join(f"v({node})" for node in ["tp", "tn", "xv.xvar.vt", *HELD[:-1]])}
-wrdata tuning_steps.txt vd gcm {" ".join(f"v({node})" for node in ["tp", "tn", "xv.xvar.vt", *HELD[:-1]])}
-echo "fig done = 1"
-.endc
-"""
-    spice.run(corner, "tuning_steps", spice.deck("frolc tuning-path steps", corner, body), ["done"])
-    names = ["vd", "gcm", "tp", "tn", "vt", *[node.split(".")[-1] for node in HELD[:-1]]]
-    return measure.read_columns(corner.folder / "tuning_steps.txt", names)
+    netlist = spice.vco_fixture(code, tune, en_delay_ns=None, imbalance=0.1) + gates + "\n"
+    time, node = spice.record(corner, "tuning_steps", "frolc tuning-path steps", netlist, saved, STOP * 1e9)
+    wave = {"vd": node["tp"] - node["tn"], "gcm": (node[GATES[0]] + node[GATES[1]]) / 2,
+            "tp": node["tp"], "vt": node["xv.xvar.vt"]}
+    wave.update({name.split(".")[-1]: node[name] for name in HELD[:-1]})
+    return time, wave
 
 
 def noise_run(corner, code, averages, output, name):

@@ -50,19 +50,9 @@ def run_tank(corner, code, vtune, stop_ns=160.0, name="tank"):
     The run starts biased with 0.1 V across the tank, so steady state comes
     sooner than from the EN edge, which the start-up bench covers.
     """
-    body = spice.vco_fixture(code, vtune, en_delay_ns=None, imbalance=0.1) + f"""
-.control
-set num_threads=1
-save v(tp) v(tn)
-tran 4p {stop_ns}n
-let vd = v(tp) - v(tn)
-linearize vd
-wrdata {name}.txt vd
-echo "fig done = 1"
-.endc
-"""
-    spice.run(corner, name, spice.deck(f"frolc {name}", corner, body), ["done"])
-    time, columns = measure.read_columns(corner.folder / f"{name}.txt", ["vd"])
+    netlist = spice.vco_fixture(code, vtune, en_delay_ns=None, imbalance=0.1)
+    time, node = spice.record(corner, name, f"frolc {name}", netlist, ["tp", "tn"], stop_ns)
+    columns = {"vd": node["tp"] - node["tn"]}
     start = (stop_ns - 40.0) * 1e-9
     return (measure.frequency(time, columns["vd"], start=start),
             measure.swing(time, columns["vd"], start=start))

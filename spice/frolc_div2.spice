@@ -3,7 +3,7 @@
 
 * CLOCK PHASES
 * The first stage is clocked at 1.6 GHz by the TSPC, whose output is low for only 38% of the cycle
-* at ss -40 C. At minimum size a stage needed 190 ps of low clock there and divided by three in
+* at ss -40 C. At minimum size a stage needed 190 ps of low clock there and failed in some
 * mismatch samples, so the clock inverters and the forward path of both latches are twice minimum.
 xpc1 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94     $ twice minimum, keeps CLKB and CLKT close together
 xnc1 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
