@@ -35,7 +35,7 @@ another run.
      - ``band`` bench prints the code and both margins; ``make sweep-bands`` runs all eight codes
        at both VTUNE ends (recorded in the datasheet)
      - run; the picked code covers the band at every corner with transistor margins of 34.2 MHz
-       or more on the extracted core (the CI run of c6587a6, after DR15); ``make sweep-bands``
+       or more on the extracted core (the CI run of 77b3c69, after DR15); ``make sweep-bands``
        has not been run on the extracted core (pending)
    * - DR3
      - Varactor gates at VDD/2 centre the C-V transition at VTUNE 0.42 to 0.62 V, so f(0.9 V)
@@ -59,7 +59,7 @@ another run.
      - nbias is the one current reference; the PMOS gate has one DC controller, the common-mode
        loop, with a replica kick from the nbias reference; TP and TN precharged to VDD/2.
      - ``startup`` bench prints the common-mode excursion (project row ``startup_common_mode``)
-     - open; excursion 0.713 V at ss_cold on the extracted core (the CI run of c6587a6), on the
+     - open; excursion 0.713 V at ss_cold on the extracted core (the CI run of 77b3c69), on the
        pending list
    * - DR6
      - Loop stability taken by .ac at the non-oscillating operating point.
@@ -68,7 +68,7 @@ another run.
      - ``loops`` bench (whole-loop steps)
      - run; worst margin 62.1 deg at ff_cold in steady oscillation, and the EN off-on re-enable
        run restarts within 144 ns at every corner with the swing back within 0.4% (the CI run
-       of c6587a6)
+       of 77b3c69)
    * - DR7
      - The comparator-to-logic path was simulated nowhere, and a same-edge capture races.
      - high
@@ -81,7 +81,7 @@ another run.
      - medium
      - Tank Q budgeted at 7.5, short-channel varactor units.
      - ``swing`` at ss_hot; tank-impedance sweep not built yet
-     - run; swing 0.712 V at ss_hot on the extracted core (the CI run of c6587a6);
+     - run; swing 0.712 V at ss_hot on the extracted core (the CI run of 77b3c69);
        tank-impedance sweep not built
    * - DR9
      - Three different top frequencies in the plan.
@@ -89,13 +89,13 @@ another run.
      - Dividers correct to 3.2 GHz at every corner, DIV16 constrained at 5.0 ns, 13-bit count.
      - ``divider`` bench at 3.2 GHz at every corner (project row ``divider_ratio``)
      - run at 3.2 GHz; the whole-circuit count with code 0 and VTUNE 1.5 V at ff_cold is off by
-       -0.29 counts (the CI run of c6587a6)
+       -0.29 counts (the CI run of 77b3c69)
    * - DR10
      - A resistor reference gives 0.74 of typical current at ss_hot.
      - medium
      - Size for at least 0.75 V at ss_hot.
      - ``swing`` at ss_hot
-     - run; 0.712 V at ss_hot on the extracted core (the CI run of c6587a6) meets the 0.6 V
+     - run; 0.712 V at ss_hot on the extracted core (the CI run of 77b3c69) meets the 0.6 V
        row, under the plan's 0.75 V sizing aim
    * - DR11
      - The VCO level left out the buffer and detector loads.
@@ -133,7 +133,7 @@ Review of the first circuit
 The first circuit (commit cb71299) was read against its size comments and the waveforms of
 its CI run, with a few short schematic runs, and one reviewer with no part in the design read
 the specification, the plan and the circuits. Nine more cases came out (DR13 to DR21). The
-states below are from the CI run of commit c6587a6, with the five drawn leaves of the core
+states below are from the CI run of commit 77b3c69, with the five drawn leaves of the core
 extracted. Noise and FM figures are estimates from .noise with the bias nodes held at
 their oscillating averages.
 
@@ -154,20 +154,20 @@ their oscillating averages.
      - None kept. Three tries (a quieter PMOS bias, stiffer gate feeds, gates fed from VDD) are
        recorded with the design failures; the best left 9 nV/rtHz and loaded the tank by 5%.
      - ``tuning`` bench, project row ``tuning_gate`` at every corner
-     - open; -94.9 dBc/Hz at ss_hot and -99.9 to -95.4 dBc/Hz elsewhere (the CI run of c6587a6), listed in ``signoff/pending``
+     - open; -94.9 dBc/Hz at ss_hot and -99.9 to -95.4 dBc/Hz elsewhere (the CI run of 77b3c69), listed in ``signoff/pending``
    * - DR14
      - 20 kohm in series with VTUNE gives 18 to 23 nV/rtHz on VT, about -108 dBc/Hz at ss_hot.
      - high
      - About 100 ohm with 20 pF on VT, the same second-harmonic isolation at the pin.
      - ``tuning`` bench, project row ``tuning_vt``
-     - fixed; -120.7 dBc/Hz at tt and -124.5 dBc/Hz at best (the CI run of c6587a6)
+     - fixed; -120.7 dBc/Hz at tt and -124.5 dBc/Hz at best (the CI run of 77b3c69)
    * - DR15
      - The code nearest 2.44 GHz at 0.9 V kept 9.7 MHz above 2483.5 MHz at ss_cold.
      - high
      - The model picks the covering code with the largest smaller margin, and a code covers only
        with model margins of 1% or more.
      - ``band`` bench, project row ``band_margin`` (25 MHz at every corner)
-     - fixed; the transistor margins of the picked code are at least 34.2 MHz (ss_cold) at every corner (the CI run of c6587a6)
+     - fixed; the transistor margins of the picked code are at least 34.2 MHz (ss_cold) at every corner (the CI run of 77b3c69)
    * - DR16
      - The model fits its fixed capacitance to an oscillator run of the kind it is compared with.
      - medium
@@ -198,11 +198,11 @@ their oscillating averages.
      - low
      - Kicks in parallel from the EN edge. Three tries are recorded with the design failures.
      - ``startup`` bench on the extracted core, project row ``startup_common_mode``
-     - open; t90 150.4 ns at ss_cold, but the common mode still dips by 0.71 V (the CI run of c6587a6)
+     - open; t90 150.4 ns at ss_cold, but the common mode still dips by 0.71 V (the CI run of 77b3c69)
    * - DR21
      - ``frolc_vco`` carried no wiring between the blocks.
      - low
      - Tank wiring of 23 fF (TP) and 24 fF (TN) at the ``frolc_vco`` level, from the floorplan's
        route lengths.
      - ``band`` bench on the extracted leaves
-     - fixed; the picked code covers the band with 34.2 MHz or more at every corner, model error at most 0.41% (the CI run of c6587a6)
+     - fixed; the picked code covers the band with 34.2 MHz or more at every corner, model error at most 0.41% (the CI run of 77b3c69)

@@ -85,6 +85,6 @@ The first tank run of the swing bench had not ended after 20 minutes there, agai
 
 ## What came of it
 
-- The disabled buffer chain leaks 204 nA at fast devices, 85 C and 1.62 V, mostly through the 1 um PMOS fingers of the first, second and fourth stages with their gates at VDD. The case is kept as the project row `buffer_off_current_hot` (`at = {temp = 85, vdd = 1.62}` on ff_cold), which stayed in `signoff/pending` until the chain was mended (8.2 nA in the CI run of c6587a6).
+- The disabled buffer chain leaks 204 nA at fast devices, 85 C and 1.62 V, mostly through the 1 um PMOS fingers of the first, second and fourth stages with their gates at VDD. The case is kept as the project row `buffer_off_current_hot` (`at = {temp = 85, vdd = 1.62}` on ff_cold), which stayed in `signoff/pending` until the chain was mended (8.2 nA in the CI run of 77b3c69).
 - The common-mode excursion at start-up misses at every crossing, as it does at the sign-off corners, and stays listed under `startup_common_mode`.
 - Every other block kept working and met its rows at all four crossings.
