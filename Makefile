@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
 DRAWN := frolc_core frolc_varactor frolc_bank frolc_nbias frolc_pbias
 
-.PHONY: all setup logic layout extract picture test whole signoff sweep-bands sweep-trip clean
+.PHONY: all setup logic flow layout extract picture test whole signoff sweep-bands sweep-trip clean
 
 all: logic
 
@@ -22,6 +22,10 @@ build/logic/frolc_counter.v: rtl/frolc_counter.sv scripts/synth.tcl
 
 build/logic/frolc_logic.spice: build/logic/frolc_counter.v scripts/logic_spice.py
 	python3 scripts/logic_spice.py
+
+# the counter through the stock OpenROAD flow, in build/flow
+flow:
+	scripts/flow.sh
 
 # LAYOUT
 # every drawn leaf, one GDS each in build/layout

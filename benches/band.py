@@ -1,5 +1,7 @@
 """Band bench: the model's code, then the loaded VCO at that code."""
 
+import csv
+
 import numpy as np
 
 from frolc import measure, model, spice
@@ -25,16 +27,24 @@ def main():
         if code == model.CAL_CODE and vtune == model.VTUNE_MID:
             measured[vtune] = tank.f_cal
         else:
-            measured[vtune], _ = model.run_tank(corner, code, vtune, name=f"band_{vtune}")
+            measured[vtune], _, _ = model.run_tank(corner, code, vtune, name=f"band_{vtune}")
 
     errors = [abs(tank.frequency(code, v) - measured[v]) / measured[v] * 100
               for v in (model.VTUNE_LOW, model.VTUNE_HIGH)]
-    # The model's table of every code, for the datasheet (model figures, not transistors).
+    # The model's own figures and its table of every code, for the datasheet (model, not transistors).
+    for key, value in tank.report().items():
+        print(f"{key} = {value:.4f}")
     for row, f_low, f_mid, f_high in tank.table():
         print(f"model_code{row}_low_mhz = {f_low:.1f}")
         print(f"model_code{row}_mid_mhz = {f_mid:.1f}")
         print(f"model_code{row}_high_mhz = {f_high:.1f}")
         print(f"model_code{row}_kvco_mhz_per_v = {(f_high - f_low) / (model.VTUNE_HIGH - model.VTUNE_LOW):.1f}")
+    with open(corner.folder / "model_curves.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["code", "vtune_v", "f_mhz"])
+        for row in model.CODES:
+            for vtune in model.VTUNE_POINTS:
+                writer.writerow([row, vtune, f"{tank.frequency(row, vtune) / 1e6:.2f}"])
     print(f"code = {code}")
     print(f"covered = {int(covered)}")
     print(f"f_low_mhz = {measured[model.VTUNE_LOW] / 1e6:.2f}")

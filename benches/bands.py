@@ -9,7 +9,7 @@ def main():
     worst = 0.0
     for code in model.CODES:
         for vtune in (model.VTUNE_LOW, model.VTUNE_HIGH):
-            measured, _ = model.run_tank(corner, code, vtune, name=f"code{code}_{vtune}")
+            measured, _, _ = model.run_tank(corner, code, vtune, name=f"code{code}_{vtune}")
             predicted = tank.frequency(code, vtune)
             worst = max(worst, abs(predicted - measured) / measured * 100)
             tag = f"code{code}_{'low' if vtune == model.VTUNE_LOW else 'high'}"

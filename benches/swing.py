@@ -8,7 +8,7 @@ def main():
     code, _ = model.TankModel(corner).pick()
     swings = {}
     for vtune in (model.VTUNE_LOW, model.VTUNE_HIGH):
-        _, swings[vtune] = model.run_tank(corner, code, vtune, name=f"swing_{vtune}")
+        _, swings[vtune], _ = model.run_tank(corner, code, vtune, name=f"swing_{vtune}")
     print(f"code = {code}")
     print(f"vpk_low_end_v = {swings[model.VTUNE_LOW]:.4f}")
     print(f"vpk_high_end_v = {swings[model.VTUNE_HIGH]:.4f}")

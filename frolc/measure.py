@@ -265,3 +265,63 @@ def settled_before(time, value, t_step, t_end, span=20e-9, share=0.1):
     if drift > share * step:
         raise MeasurementError(f"drift of {drift:.3g} before a step of {step:.3g}: not settled")
     return drift, step
+
+
+def step_sensitivities(frequency_values, nodes, smallest=1e-3):
+    """Sensitivities of frequency to n nodes from n + 1 window means and n steps.
+
+    Step i moves mainly node i, but each step moves every node, so the
+    sensitivities are solved together. frequency_values holds the n + 1 window
+    means and nodes the n + 1 window means of each node, in the order of the steps.
+    Returns the sensitivities and the size of each node's own step.
+    """
+    frequencies = np.asarray(frequency_values, dtype=float)
+    count = len(nodes)
+    if count < 1 or frequencies.shape != (count + 1,) or not np.all(np.isfinite(frequencies)):
+        raise MeasurementError("frequency needs one window more than there are nodes")
+    levels = np.array([np.asarray(node, dtype=float) for node in nodes])
+    if levels.shape != (count, count + 1) or not np.all(np.isfinite(levels)):
+        raise MeasurementError(f"each node needs {count + 1} finite window values")
+    steps = np.diff(levels, axis=1).T
+    own = np.diag(steps)
+    if np.any(np.abs(own) < smallest):
+        raise MeasurementError("steps too small: " + ", ".join(f"{s:.3g} V" for s in own))
+    # a step that moved its own node less than the others leaves the system ill-posed
+    if abs(np.linalg.det(steps)) < 0.1 * abs(np.prod(own)):
+        raise MeasurementError("the steps moved the nodes alike, so the sensitivities are not separable")
+    return [float(k) for k in np.linalg.solve(steps, np.diff(frequencies))], [float(s) for s in own]
+
+
+def phase_shift(reference_time, reference, time, value, start=None, stop=None, min_cycles=4):
+    """Phase of value against reference, in radians, from their zero crossings in the window.
+
+    Positive means value leads, so its crossings come earlier. Each crossing of
+    the reference is paired with the nearest crossing of value on the same edge,
+    which wraps the result into (-pi, pi]. A shift near pi pairs some crossings
+    with the cycle before and others with the cycle after, and is rejected. The
+    two records need not share a time grid.
+    """
+    reference_time, reference = _checked(reference_time, reference)
+    time, value = _checked(time, value)
+    edges = crossings(reference_time, reference, "rise", 0.0, start, stop)
+    if edges.size < min_cycles + 1:
+        raise MeasurementError(f"{edges.size} rising crossings of the reference, need {min_cycles + 1}")
+    period = (edges[-1] - edges[0]) / (edges.size - 1)
+
+    # the shifted record is searched half a period beyond the window
+    low = None if start is None else start - period / 2
+    high = None if stop is None else stop + period / 2
+    offsets = []
+    for edge in ("rise", "fall"):
+        ours = crossings(reference_time, reference, edge, 0.0, start, stop)
+        theirs = crossings(time, value, edge, 0.0, low, high)
+        if theirs.size == 0:
+            raise MeasurementError(f"value has no {edge} crossing in the window")
+        nearest = theirs[np.argmin(np.abs(theirs[None, :] - ours[:, None]), axis=1)]
+        offsets.append(ours - nearest)
+    offsets = np.concatenate(offsets)
+    if np.max(np.abs(offsets)) >= 0.5 * period:
+        raise MeasurementError("a crossing lies half a period or more from the reference's, so the shift is ambiguous")
+    if np.ptp(offsets) > 0.25 * period:
+        raise MeasurementError(f"crossing offsets spread over {np.ptp(offsets) / period:.2f} of a period")
+    return float(2 * math.pi * np.mean(offsets) / period)

@@ -81,9 +81,10 @@ def run(corner, name, text, figures=(), minutes=20):
     return found
 
 
-def record(corner, name, title, netlist, nodes, stop_ns, step="4p"):
-    """Transient of netlist, saving the voltages of nodes; returns time and a column each."""
-    vectors = " ".join(f"v({node})" for node in nodes)
+def record(corner, name, title, netlist, nodes, stop_ns, step="4p", currents=(), levels=("frolc_vco",)):
+    """Transient of netlist, saving the voltages of nodes and the currents of sources;
+    returns time and a column each, keyed by node or source name."""
+    vectors = " ".join([f"v({node})" for node in nodes] + [f"i({source})" for source in currents])
     body = netlist + f"""
 .control
 set num_threads=1
@@ -94,8 +95,8 @@ wrdata {name}.txt {vectors}
 echo "fig done = 1"
 .endc
 """
-    run(corner, name, deck(title, corner, body), ["done"])
-    return measure.read_columns(corner.folder / f"{name}.txt", list(nodes))
+    run(corner, name, deck(title, corner, body, levels), ["done"])
+    return measure.read_columns(corner.folder / f"{name}.txt", [*nodes, *currents])
 
 
 def vco_fixture(code, vtune, en_delay_ns=5.0, imbalance=1e-3, enable=None):

@@ -695,7 +695,7 @@ def frolc_nbias(layout):
 
     # replica and kick
     floor.place(single, nfet, 2.5, 0.3, "vbn", "vbn", "sb", "vss")
-    floor.place(single, nfet, 1.5, 0.15, "vbn", "vkick", "sk", "vss")
+    floor.place(single, nfet, 5, 3, "vbn", "vkick", "sk", "vss")
 
     floor.mims([(30, "vbn"), (20, "vtg"), (7, "snf")], "vss")
 
@@ -705,7 +705,7 @@ def frolc_nbias(layout):
     floor.place(resistor, 0.35, 34.5, 2, ("vtg", "vss"))
     floor.place(resistor, 0.35, 21, 2, ("sn", "snf"))
     floor.place(resistor, 0.69, 11.2, 2, ("sb", "vss"), 2.2)
-    floor.place(resistor, 0.69, 6.3, 2, ("sk", "vss"), 2.2)
+    floor.place(resistor, 2.85, 8, 2, ("sk", "vss"), 4.4)
 
     return floor.finish(["en", "sn", "vbn", "vkick", "vdd", "vss"])
 
@@ -734,17 +734,18 @@ def frolc_pbias(layout):
     floor.place(row, nfet, 2, 0.5,
                 [(["td", "td", "vss", "vtail", "vss", "vtail", "vtail"], ["td", "td", "td", "td", "td", "vtail"])], "vss")
 
-    # error pair, XM1 XM2 XM2 XM1 on three diffusions since their sources differ
-    floor.place(row, nfet, 2, 0.15,
-                [(["d1", "d1", "pm", "d1"], ["d1", "vcm", "vcm"]),
-                 (["d2", "vbp", "d2", "vbp", "d2"], ["vmid"] * 4),
-                 (["d1", "pm", "d1", "d1"], ["vcm", "vcm", "d1"])], "vss")
-
     # PMOS mirror, XPM1 XPM2 XPM2 XPM1
     floor.place(row, pfet, 2, 0.5,
                 [(["pm", "pm", "vdd", "vbp", "vdd", "pm", "pm"], ["pm"] * 6)], "vdd")
 
     floor.mims([(22, "vbp")], "vdd")
+
+    # error pair, XM1 XM2 XM2 XM1 on three diffusions since their sources differ. It is placed
+    # above the MIM, which would otherwise move out beside the row's width.
+    floor.place(row, nfet, 3, 0.5,
+                [(["d1", "d1", "pm", "d1", "pm", "d1"], ["d1"] + ["vcm"] * 4),
+                 (["d2", "vbp"] * 4 + ["d2"], ["vmid"] * 8),
+                 (["d1", "pm", "d1", "pm", "d1", "d1"], ["vcm"] * 4 + ["d1"])], "vss")
 
     # resistors
     floor.place(res_pair, 0.69, 8.3, "d1", "d2", "vtail")
@@ -839,6 +840,46 @@ def varactor_array(pen, y0):
     return {"sheet": sheet, "well": well, "top": top + 0.48}
 
 
+# finger widths of the four rows, bottom up. The top row is narrower, so that its own tap reaches it.
+FILTER_ROWS = (25, 25, 25, 12)
+FILTER_X = -101.5
+
+
+def cap_column(pen, lines):
+    """Gate-oxide capacitors in a column beside the MIM grid, source, drain and body on vss.
+
+    lines gives each row's gate line, a met2 column at x 2.2 (outer) or 46.5 (inner) from the
+    row's left end, and every row's diffusion is within 15 um of its own tap or of the tap of the
+    row above. A met1 rail at x 50.45 joins the rows' vss and meets the MIM bottom plate above
+    the column. Returns the lowest y of each gate line."""
+    starts, y, pitch = {}, -98.9, snap(8 + 0.33)
+    for w, line in zip(FILTER_ROWS, lines):
+        row = pen.moved(0, y)
+        device = mos(row, "sky130_fd_pr__nfet_01v8", w, 8, 6, dummies=0)
+        gate, source, body = device["gate"], device["source"], device["body"]
+
+        # drains, source bus and body on vss
+        for index in (1, 3, 5):
+            row.box("m1", index * pitch - 0.13, source[1], index * pitch + 0.13, 0.1)
+        row.box("m1", -0.165, body[1], 0.35, source[3])
+        row.box("m1", body[0], body[1], 50.85, body[3])
+        row.box("m1", source[0], source[1], 50.85, source[3])
+
+        # gate bus out to its line
+        x = 2.2 if line == "outer" else 46.5
+        middle = (gate[1] + gate[3]) / 2
+        row.box("m1", min(x, gate[0]), gate[1], max(x + 0.7, gate[2]), gate[3])
+        row.box("via", x + 0.275, middle - 0.075, x + 0.425, middle + 0.075)
+        starts.setdefault(line, y + middle - 0.35)
+        y += w + 3.1
+
+    # vss rail, and its stack to the plate clear of the MIMs
+    pen.box("m1", 50.45, -98.9 - 2.11, 50.85, 1.0)
+    stack(pen, "m1", "m3", 50.45, 0.6, 50.85, 1.0)
+    pen.box("m3", 50.45, 0.0, 51.3, 1.0)
+    return starts
+
+
 def ptap_strip(pen, x0, y0, x1, y1):
     pen.box("tap", x0, y0, x1, y1)
     pen.box("psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
@@ -885,16 +926,20 @@ def frolc_varactor(layout):
     cell = layout.create_cell("frolc_varactor")
     pen = Pen(cell)
 
-    # MIM GRID
-    # cfg, cvt and cfm side by side on one vss bottom plate
-    grid = {"cfg": (-101.5, 1), "cvt": (-50.5, 2), "cfm": (51.5, 1)}
-    plates = {name: mim_array(pen, 50, 50, columns, 2, x0, -101.0) for name, (x0, columns) in grid.items()}
-    pen.box("m3", -101.7, -101.2, 101.7, 0.2)
-    # Tab pads sit 1.4 um above the plate, since capm.11 wants 1.34 um to unrelated met3.
-    for name, (x0, x1) in {"cfg": (-99.9, -98.5), "cvt": (0.4, 2.4), "cfm": (98.5, 99.9)}.items():
-        pen.box("m4", x0, plates[name][3] - 1.0, x1, 3.0)
+    # CAPACITOR GRID
+    # cvt as MIMs on the axis, the vgb and vmid filters as gate oxide in the columns either side
+    grid = mim_array(pen, 50, 50, 2, 2, -50.5, -101.0)
+    pen.box("m3", -50.7, -101.2, 50.7, 0.2)
+    # The tab pad sits 1.4 um above the plate, since capm.11 wants 1.34 um to unrelated met3.
+    pen.box("m4", 0.4, grid[3] - 1.0, 2.4, 3.0)
     stack(pen, "m3", "m4", 0.4, 1.6, 2.4, 3.0)
-    pin(pen, "m4", plates["cfm"], "vmid")
+    left = cap_column(pen.moved(FILTER_X, 0), ["outer"] * 4)
+    right = cap_column(pen.moved(mirror=True).moved(FILTER_X, 0), ["inner", "inner", "outer", "outer"])
+    # gate lines: vgb to its filter tab on the left and to the feed bus on the right, vmid to its tab
+    pen.box("m2", FILTER_X + 2.2, left["outer"], FILTER_X + 2.9, 2.0)
+    pen.box("m2", -FILTER_X - 2.9, right["outer"], -FILTER_X - 2.2, 2.0)
+    pen.box("m2", -FILTER_X - 47.2, right["inner"], -FILTER_X - 46.5, 4.0)
+    pin(pen, "m4", (98.5, 1.6, 99.9, 3.0), "vmid")
 
     # REFERENCE LADDER
     # r5 and r4 with the vgb filter on the left, r2 and r1 with the vmid filter on the right
@@ -904,7 +949,10 @@ def frolc_varactor(layout):
     pin(pen, "m2", (-0.5, 46.7, 0.5, 47.3), "vpre")
     pin(pen, "m1", (-101.6, LADDER_Y - 0.175, -100.4, LADDER_Y + 0.175), "vdd")
     stack(pen, "m1", "m3", 100.4, LADDER_Y - 0.7, 101.6, LADDER_Y + 0.7)
-    pen.box("m3", 100.4, 0.0, 101.6, LADDER_Y + 0.7)
+    # down to the vss tie of the top capacitor row
+    top_row = -98.9 + sum(w + 3.1 for w in FILTER_ROWS[:-1])
+    pen.box("m3", 100.4, top_row - 2.11, 101.6, LADDER_Y + 0.7)
+    stack(pen, "m1", "m3", 101.15, top_row - 2.11, 101.665, top_row - 0.75)
 
     # VARACTORS
     array = varactor_array(pen, 24.2)
@@ -932,15 +980,15 @@ def frolc_varactor(layout):
 
     # GATE FEEDS AND COUPLING MIMS
     # the TN half is the TP half mirrored about the axis
-    pen.box("m2", -99.9, 3.4, 26.9, 4.0)
+    pen.box("m2", -99.9, 3.4, -FILTER_X - 46.5, 4.0)
     for side, tank in ((pen, "tp"), (pen.moved(mirror=True), "tn")):
-        res_string(side.moved(-23.5, 6.0), 0.35, 10.0, 10)
-        side.box("m1", -28.5, 14.825, -25.0, 15.175)
-        side.box("m1", -28.5, 14.825, -27.9, array["top"])
-        side.box("m1", -27.0, 5.825, -25.0, 6.175)
-        side.box("m1", -27.0, 5.8, -26.2, 6.4)
-        side.box("via", -26.675, 6.025, -26.525, 6.175)
-        side.box("m2", -27.0, 3.4, -26.2, 6.4)
+        # one 3 um piece, gate on its left head and vgb on its right one
+        res_high_po(side.moved(-25.8, 10.0, turn=True), 0.35, 3.0)
+        side.box("m1", -28.5, 9.825, -25.85, 10.175)
+        side.box("m1", -28.5, 9.825, -27.9, array["top"])
+        side.box("m1", -22.3, 9.8, -21.5, 10.2)
+        side.box("via", -21.975, 9.925, -21.825, 10.075)
+        side.box("m2", -22.3, 3.4, -21.5, 10.2)
         plate = cap_mim_m3_1(side, 39.0, 39.0, -71.5, 5.0)
         side.box("m3", -32.5, 30.0, -27.6, 32.0)
         stack(side, "m1", "m3", -28.8, 30.0, -27.6, 32.0)

@@ -13,10 +13,11 @@ if command -v apt-get >/dev/null; then
   $SUDO apt-get install -y -qq make python3 python3-venv python3-pip >/dev/null
 fi
 
-for tool in ngspice iverilog vvp yosys signoff; do
+for tool in ngspice iverilog vvp yosys openroad signoff; do
   command -v "$tool" >/dev/null || { echo "missing tool: $tool"; exit 1; }
 done
 test -d "${PDK_ROOT:-/opt/pdk}/sky130A" || { echo "missing PDK sky130A under PDK_ROOT"; exit 1; }
+test -f "${FLOW_HOME:-}/Makefile" || { echo "missing OpenROAD-flow-scripts under FLOW_HOME"; exit 1; }
 
 python3 -m venv build/venv
 build/venv/bin/pip install -q -r requirements.txt

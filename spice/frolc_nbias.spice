@@ -51,6 +51,9 @@ xns vbn sd vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 m=3 ad=1.16 as=1.16 pd=8.
 
 * KICK
 * sinks the PMOS replica current in pbias at 0.6 of the NMOS replica current
-xmk vkick vbn sk vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xrsk sk vss vss sky130_fd_pr__res_high_po w=0.69 l=6.3
+* 5 x 3 um over 1.2 kohm: within 6% of the current of the 1.5 x 0.15 um device first used from
+* VBN 0.9 to 1.3 V, at a quarter of its noise. The flicker noise of that device on VBP led the
+* tank common mode at 1 MHz, and with it the varactor gates.
+xmk vkick vbn sk vss sky130_fd_pr__nfet_01v8 w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrsk sk vss vss sky130_fd_pr__res_high_po w=2.85 l=8
 .ends frolc_nbias

@@ -27,10 +27,11 @@ xmt vtail td vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=3 ad=0.58 as=0.58 pd=4.
 xtoff td enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ERROR PAIR
-* wide and short, so the tail keeps 0.2 V with VCM at 0.81 V; 4 kohm degeneration sets
-* the loop gain near 3 with the plant's gain of about 15
-xm1 pm vcm d1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm2 vbp vmid d2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 4 kohm degeneration sets the loop gain near 3 with the plant's gain of about 15. Long and
+* wide for ten times the gate area of the 2 x 0.15 um pair first used, whose flicker noise moved
+* the tank common mode at 1 MHz. At ss_cold the tail still sits near 55 mV, with XMT in triode.
+xm1 pm vcm d1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm2 vbp vmid d2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 m=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xr1 d1 vtail vss sky130_fd_pr__res_high_po w=0.69 l=8.3
 xr2 d2 vtail vss sky130_fd_pr__res_high_po w=0.69 l=8.3
 * M1's current is mirrored back onto VBP, so the loop can weaken the PMOS as well as strengthen it

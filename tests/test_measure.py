@@ -367,3 +367,43 @@ def test_settled_needs_the_spans():
     time, value = step_record()
     with pytest.raises(measure.MeasurementError):
         measure.settled_before(time[:1000], value[:1000], 200e-9, 400e-9)
+
+
+# STEP SENSITIVITIES
+
+def test_step_sensitivities_known_answer():
+    # f = 2e9 + 3e8 a - 5e7 b + 1e6 c, with each step also moving the other nodes a little
+    a = [0.0, 0.010, 0.011, 0.012]
+    b = [0.5, 0.502, 0.522, 0.521]
+    c = [1.0, 1.0, 1.003, 1.033]
+    f = [2e9 + 3e8 * x - 5e7 * y + 1e6 * z for x, y, z in zip(a, b, c)]
+    values, own = measure.step_sensitivities(f, [a, b, c])
+    assert values == pytest.approx([3e8, -5e7, 1e6], rel=1e-6)
+    assert own == pytest.approx([0.010, 0.020, 0.030])
+
+
+def test_step_sensitivities_order_matters():
+    a = [0.0, 0.010, 0.010]
+    b = [0.0, 0.000, 0.020]
+    f = [0.0, 1e6, 1e6 + 4e6]
+    assert measure.step_sensitivities(f, [a, b])[0] == pytest.approx([1e8, 2e8])
+    # in the swapped order the first step does not move its own node
+    with pytest.raises(measure.MeasurementError):
+        measure.step_sensitivities(f, [b, a])
+
+
+def test_step_sensitivities_match_two_steps():
+    f, a, b = [1e9, 1.001e9, 1.003e9], [0.0, 0.01, 0.012], [0.3, 0.301, 0.35]
+    two = measure.two_step_sensitivities(f, a, b)
+    many = measure.step_sensitivities(f, [a, b])
+    assert many[0] == pytest.approx(two[:2])
+
+
+@pytest.mark.parametrize("f,nodes", [([0.0, 1.0], [[0.0, 0.0]]),
+                                     ([0.0, 1.0, 2.0], [[0.0, 0.01, 0.02], [0.0, 0.01, 0.02]]),
+                                     ([0.0, 1.0], [[0.0, 0.01], [0.0, 0.01]]),
+                                     ([0.0, math.nan], [[0.0, 0.01]]),
+                                     ([0.0, 1.0, 2.0], [[0.0, 0.01]])])
+def test_step_sensitivities_reject_bad_input(f, nodes):
+    with pytest.raises(measure.MeasurementError):
+        measure.step_sensitivities(f, nodes)

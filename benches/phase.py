@@ -1,0 +1,116 @@
+"""Phase bench: the phase-noise estimate at 1 MHz from the impulse-sensitivity model.
+
+The ISF of TP and TN comes from charge injections into the oscillating VCO at the
+model's code, tuned to the band centre. The core's device noise comes from .noise
+at each point of the ISF's cycle with the devices' terminals held at their values
+there. The tank's loss adds white noise across the tank, and the FM nodes (VT, the
+varactor gates, the core's bias and the tank common mode) add one joint term at the
+offset. Every figure is an estimate.
+
+A charge into one tank node is half differential and half common mode. The common
+half moves the tank common mode, which the common-mode loop restores over hundreds
+of ns, and its phase is not settled when the injection runs read it. That path is
+the tank common mode's FM term, so the device terms take only the differential
+part of each node's ISF, (h_TP - h_TN) / 2 into TP and its negative into TN.
+"""
+
+import csv
+import math
+import os
+
+import numpy as np
+
+from frolc import isf, model, noise, phase, spice, tuning
+
+OFFSET = 1e6
+BOLTZMANN = 1.380649e-23
+POINTS = 32
+
+
+def device_labels(elements):
+    """core_nmos and core_pmos, numbered when the core has more than one of a kind."""
+    kinds = {e[0]: ("pmos" if "pfet" in e[2].lower() else "nmos") for e in noise.noisy_devices(elements)}
+    labels = {}
+    for name, kind in kinds.items():
+        same = sorted(n for n, k in kinds.items() if k == kind)
+        labels[name] = f"core_{kind}" + (f"{same.index(name)}" if len(same) > 1 else "")
+    return labels
+
+
+def main():
+    corner = spice.Corner()
+    jobs = int(os.environ.get("FROLC_JOBS", "2"))
+    tank = model.TankModel(corner)
+    code, covered = tank.pick()
+    vtune = tank.tuning_voltage(code, model.CENTER)
+
+    cycle = isf.measure(corner, code, vtune, nodes=("tp", "tn"), points=POINTS, probes=noise.probes(corner),
+                        jobs=jobs)
+    carrier = 1.0 / cycle.period
+    differential = (np.asarray(cycle.h["tp"]) - np.asarray(cycle.h["tn"])) / 2
+    h_tp, h_tn = list(differential), list(-differential)
+
+    # TERMS
+    terms = {}
+    labels = device_labels(noise.core_elements(corner))
+    for name, density in noise.densities(corner, cycle.probes, carrier, OFFSET).items():
+        label = labels[name]
+        terms[f"{label}_white"] = phase.pair_white_term(h_tp, h_tn, density["white_tp"], density["white_tn"],
+                                                        density["white_cross"], OFFSET)
+        terms[f"{label}_flicker"] = phase.pair_flicker_term(h_tp, h_tn, density["flicker_tp"],
+                                                            density["flicker_tn"], density["flicker_cross"], OFFSET)
+    loss = tank.loss(code, vtune)
+    kelvin = corner.temp + 273.15
+    terms["tank_loss"] = phase.white_term(phase.effective_isf({"tp": h_tp, "tn": h_tn}, "tp", "tn"),
+                                          [4 * BOLTZMANN * kelvin * loss] * POINTS, OFFSET)
+    # the FM nodes share noise sources, so only their joint term enters the total
+    fm, _ = tuning.fm_terms(corner, code, vtune)
+    terms["fm"] = phase.from_dbc(fm["all"]["dbc"])
+
+    total = sum(terms.values())
+    level = phase.dbc(total)
+    power = tank.core_current * corner.vdd
+
+    with open(corner.folder / "isf.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["phase_rad", "gamma_tp", "gamma_tn", "gamma_differential"])
+        for row in zip(cycle.phases, cycle.gamma["tp"], cycle.gamma["tn"], differential * cycle.q_max):
+            writer.writerow([f"{value:.6g}" for value in row])
+
+    print(f"code = {code}")
+    print(f"covered = {int(covered)}")
+    print(f"vtune_v = {vtune:.4f}")
+    print(f"carrier_mhz = {carrier / 1e6:.2f}")
+    print(f"swing_v = {cycle.swing:.4f}")
+    print(f"q_max_fc = {cycle.q_max * 1e15:.2f}")
+    print(f"tank_q = {tank.tank_quality(code, vtune):.3f}")
+    print(f"tank_loss_us = {loss * 1e6:.2f}")
+    for node in ("tp", "tn"):
+        gamma = np.asarray(cycle.gamma[node])
+        print(f"gamma_{node}_rms = {math.sqrt(np.mean(gamma ** 2)):.4f}")
+        print(f"gamma_{node}_dc = {np.mean(gamma):.4f}")
+    gamma = differential * cycle.q_max
+    print(f"gamma_differential_rms = {math.sqrt(np.mean(gamma ** 2)):.4f}")
+    print(f"gamma_differential_dc = {np.mean(gamma):.4f}")
+    for key, value in cycle.linearity.items():
+        print(f"linearity_{key} = {value:.4f}")
+    print(f"zero_shift_rad = {cycle.zero_shift:.3g}")
+    print(f"isf_runs = {cycle.runs}")
+    print(f"isf_cpu_min = {cycle.cpu_seconds / 60:.1f}")
+    for name, term in fm.items():
+        if name == "all":
+            print(f"fm_deviation_hz = {term['density']:.3f}")
+            continue
+        print(f"fm_{name}_k_mhz_per_v = {term['k_hz_per_v'] / 1e6:.1f}")
+        print(f"fm_{name}_nv = {term['density'] * 1e9:.3f}")
+        print(f"fm_{name}_alone_dbc = {term['dbc']:.2f}")
+    for name, value in sorted(terms.items(), key=lambda item: -item[1]):
+        print(f"term_{name}_dbc = {phase.dbc(value):.2f}")
+        print(f"share_{name}_pct = {100 * value / total:.2f}")
+    print(f"core_power_mw = {power * 1e3:.4f}")
+    print(f"pn_1mhz_dbc = {level:.2f}")
+    print(f"fom_dbc = {phase.figure_of_merit(level, carrier, OFFSET, power):.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -75,6 +75,15 @@ with estimated wire loads.
 | flag_comparator_current | at most 20 | 9.4454 | uA | tt | schematic | met on the schematic |
 <!-- results: end -->
 
+## Model
+
+The frequency model (`frolc/model.py`) solves the tank's equations: the coil with its series resistance, so that the tank resonates where its admittance is real, and the admittance of every block on the tank from drive runs at the oscillation amplitude. One run drives all of `frolc_vco` except the coil with a floating sine across TP and TN, so that the common-mode loop keeps its own level, and reads each block's current; the varactor and the bank get their own runs at every VTUNE point and code. The amplitude and the bias levels come from one oscillator run at code 3, whose frequency the model does not use, and the core's harmonic currents add Groszkowski's shift. The model picks the band code at each corner and predicts VTUNE for 2.44 GHz.
+
+The phase noise at 1 MHz is an estimate by Hajimiri's impulse-sensitivity method (`benches/phase.py`). The ISF of TP and TN comes from charge injections into the oscillating extracted core at 32 points of the cycle (`frolc/isf.py`): each run restarts from one saved steady state on the reference's own time grid, the phase is read 15 ns later, and a double charge must give twice the shift. The device terms take the differential part of each node's ISF, since the common half of a single-ended charge moves the tank common mode, which the FM term carries. The core's device noise comes from .noise at the same 32 points with every terminal of each transistor held at its value there and its gate kept on its own coupling and bias network (`frolc/noise.py`); white noise is read at the carrier and flicker at the offset, upconverted through the ISF's DC term. The tank's loss (coil and extracted tank devices) adds white noise across the tank. The FM nodes (VT, the varactor gates, the core's gate biases and the tank common mode) get their sensitivities from steps in steady oscillation and one joint noise run of the frequency deviation at the operating point (`frolc/tuning.py`), because they share noise sources.
+
+<!-- phase terms: begin -->
+<!-- phase terms: end -->
+
 ## Layout
 
 `layout/frolc_layout.py` (`make layout`) draws the five leaves of the core with klayout.db and writes one GDS each under `build/layout`, with a floorplan cell that places them as mirrored halves about the tank axis. The coil stays a lumped model outside the drawn core. Each leaf has its own configuration of kind analog in `signoff/`, which checks DRC (the kit's KLayout deck and Magic) and LVS and holds one row on the block alone. The areas are those that signoff reports.
@@ -95,13 +104,13 @@ The benches simulate each drawn leaf from Magic's extraction (capacitance only),
 
 ## Tools
 
-The project needs the tools that come with this machine: ngspice, Magic, Netgen and KLayout (through signoff), Icarus Verilog, Yosys with read_slang, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. The klayout Python module comes from PyPI through `requirements.txt`. `signoff run signoff/frolc.toml` runs every bench of the specification at the four corners and judges each figure, and `signoff run signoff/frolc_core.toml` (and the other leaves) checks a drawn leaf. Only the last line, SIGNOFF PASS, means signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason.
+The project needs the tools that come with this machine: ngspice, Magic, Netgen and KLayout (through signoff), Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. The klayout module and matplotlib come from PyPI through `requirements.txt`. `scripts/flow.sh` (`make flow`) takes the counter through the stock flow (sky130hd, `flow/`), repairs it at the slow and fast Liberty corners with a 5% derate, times the routed block at each corner alone and prints the slacks and the route's violations, which the `flow` bench judges. `signoff run signoff/frolc.toml` runs every bench of the specification at the four corners and judges each figure, and `signoff run signoff/frolc_core.toml` (and the other leaves) checks a drawn leaf. Only the last line, SIGNOFF PASS, means signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason.
 
 Two commands set up a fresh machine (Debian packages and a Python venv, through `scripts/setup.sh`) and run the work:
 
 ```
 bash scripts/setup.sh && make whole    # main job: the whole circuit at tt; prints LO frequency, swing, count and AMPLOW
-bash scripts/setup.sh && make test     # the tests: pytest for the measurement code and the netlist merge, the counter's benches in Icarus
+bash scripts/setup.sh && make test     # the tests: pytest for the measurement code, the models and the netlist merge, the counter's benches in Icarus
 ```
 
 `bash .ci/run` does both set-up and tests, draws and extracts the leaves, then runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. On a clean clone with an empty HOME it took 44.6 minutes on 8 cores (commit 77b3c69, 2026-12-25), against the 30 minutes that CI aims at. The extracted tank costs most of the difference: the tank benches run about 1.8 times slower than on the schematic, and the four whole-circuit runs take 15 to 22 minutes each. The signoff command runs the rows of the specification before the project's own, so the code-0 count at ff_cold (18 minutes) starts only 25 minutes in. The same benches took 54.4 minutes in the CI run of c6587a6 on the same machine, with every bench slower by about a fifth, so the time varies from run to run by that much. `frolc.toml` ended SIGNOFF OPEN, the leaf configurations of the core, the bank, nbias and pbias SIGNOFF PASS (the two planted faults caught), and the varactor SIGNOFF OPEN on a listed Magic rule. The long sweeps run with `make sweep-bands` (all eight codes at VTUNE 0.3 and 1.5 V, every corner) and `make sweep-trip` (the flag's trip amplitude on a slow ramp, every corner); they use `signoff sim` on `sweeps/frolc_sweeps.toml`, which judges no row. The corner crossings of `doc/crossings.md` use `sweeps/crossings.toml`.
@@ -114,11 +123,12 @@ bash scripts/setup.sh && make test     # the tests: pytest for the measurement c
 | `layout/` | the layout script of the five leaves and the floorplan, and the picture's renderer |
 | `rtl/`, `tb/` | the counter logic and its benches |
 | `benches/` | ngspice decks and the Python command benches that signoff runs |
-| `frolc/` | measurement code, phase-noise arithmetic and the frequency model |
-| `scripts/` | set-up, synthesis, the SPICE writer for the synthesised logic, the logic bench, the merge of extracted netlists, and the generators of the results table above and the datasheet's band tables |
+| `frolc/` | measurement code, the frequency model, the ISF runs, the device noise across the cycle, the FM terms and the phase-noise arithmetic |
+| `flow/` | the counter's configuration, constraints and timing script for the stock OpenROAD flow |
+| `scripts/` | set-up, synthesis, the flow script, the SPICE writer for the synthesised logic, the logic bench, the merge of extracted netlists, and the generators of the results table above and the datasheet's tables |
 | `signoff/` | the configurations (`frolc.toml` and one for each drawn leaf), the locked limits and the pending list |
 | `sweeps/` | configurations for the long sweeps and the corner crossings, which judge nothing in CI |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | design review table, design failures, corner crossings, datasheet and the floorplan picture |
+| `doc/` | design review table, design failures, corner crossings, datasheet, its plots with their generator (`doc/figures/`) and the floorplan picture |
 
 The SPICE netlist of the logic (`build/logic/frolc_logic.spice`) is generated by `scripts/logic_spice.py` from the Yosys netlist and is not committed. GDS and extracted netlists stay under `build/`.

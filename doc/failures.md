@@ -17,7 +17,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Swing after a re-enable at ss_hot.** After EN was low for 100 ns and high again, the swing 250 ns later came back 3.0% under the swing before (0.782 against 0.806 V, extracted core). While EN is low the precharge clamp sinks the off-state leakage of MP, and it was tied to VMID, which rose from 0.813 to 0.851 V in a run at ss_hot and recovers only through 300 kohm and 10 pF. The common-mode loop then held the tank 30 mV higher. The clamp now takes VPRE, the unfiltered VDD/2 tap of the reference ladder, and the swing comes back within 0.4% at every corner.
 - **Weak precharge clamp.** The standard NMOS clamps saw only about VDD/2 of gate drive over VMID and left the tank 0.13 to 0.18 V off VMID after 100 ns at ss (a schematic run of pbias alone). They are now low-threshold devices of the same size.
 - **Common mode at start-up (open).** At ss_cold the NMOS gate reaches threshold about 40 ns after EN while the PMOS gate is still near VDD, since the kick into the PMOS replica flows only once VBN is above an NMOS threshold. The tank common mode falls to 0.13 V before the PMOS conducts (excursion 0.68 V against 0.1 V; 0.43 to 0.45 V at the other corners). Three tries, none kept: 0.8 pF from the inverted EN onto VBP moved VBP by 0.55 V at the edge, but the step coupled into TN through the PMOS coupling capacitor and the common mode still fell to 0.29 V; a fixed kick of 4 reference units into the PMOS replica cut the excursion at ss_cold to 0.31 V and t90 to 86 ns, but the common-mode loop, with a gain near 3, could not trim the fixed kick and left the common mode 0.17 V high in steady state; a PMOS in series with the NMOS gate source, gated by VBP so that the NMOS waits for the PMOS, kept the core from starting at ss_cold and ff_cold. The common-mode loop needs more gain before this row can be met.
-- **Model about 1% low at tt (open).** The sweep of all eight codes puts the model 0.87 to 1.02% under the loaded VCO at tt, worst at code 0 and VTUNE 0.3 V, with the same sign at every code; the band bench judged only the picked code (0.97%) and missed it. An error of one sign across all codes points at the fixed part of the tank capacitance that the block simulations give the model; the cause is not traced yet, so there is no fix yet.
+- **Model about 1% low at tt.** The sweep of all eight codes put the model 0.87 to 1.02% under the loaded VCO at tt, with the same sign at every code, while the model fitted its fixed capacitance to an oscillator run at code 3. The model now takes every block's admittance from drive runs at the oscillation amplitude, with a floating drive across the tank so that the common-mode loop keeps its own level, and the coil with its series resistance. The sweep on the extracted core (make sweep-bands) reads it 0.61% high at worst at tt (code 0, VTUNE 1.5 V) and within 0.2% at ss_cold, before the gate-feed change below.
 
 ## Tuning paths
 
@@ -30,6 +30,19 @@ Each entry is a failure met while designing, with its cause and the fix that wen
   An amplifier that holds the gate common mode was not tried, because single devices of 80 to 640 um2 at 25 to 200 uA read 4.6 to 10 nV/rtHz at 1 MHz (input-referred, tt), so an error pair alone would leave at least 6.5 nV/rtHz on the gates. The path needs a tank common mode that is quiet at 1 MHz, which a floating current-reuse tank with resistive common-mode sensing does not give, or a varactor arrangement that rejects the common mode without resistors of a few kohm on the gates.
 
   A centre-tapped coil with a capacitor at the tap was then put into a copy of the bench's gate noise deck at tt (extracted core, coil halves coupled with k = 0.6, an ideal capacitor). There the tank common mode is a node of about 170 ohm at 1 MHz, held by the two core devices and the common-mode loop and driven by the noise of the bias nodes through the plant's gain of about 15. 100 pF at the tap moved the tank common mode only from 108 to 107 nV/rtHz, 1 nF to 52 nV/rtHz and 10 nF to 5.9 nV/rtHz, so a tap capacitor of any size that the macro can hold does not quiet it. The same deck puts the nbias kick device (60 nV/rtHz of gate common mode) and the error pair of the common-mode loop (33 nV/rtHz) ahead of every other source.
+
+- **Gate feeds and bias noise.** The varactor gates now take 3.9 kohm feeds from a 51 pF gate-oxide reference, the nbias kick device is 5 x 3 um over 1.2 kohm and the pbias error pair 3 x 0.5 um (m = 8). The tuning bench reads -113.4 to -118.8 dBc/Hz on the gate path (extracted core), 4.1% of tank loading, and the swing at ss_hot fell from 0.712 to 0.666 V. Tries not kept: 3.9 kohm feeds with the old bias devices (-111.4 dBc/Hz at ss_hot, the kick device still led); about 27 pF on the reference (-111.5 at ss_hot); a MOS capacitor under the MIMs, which the kit's capm.10 rule and Magic's tap reach rule forbid; 1 kohm feeds with 1 nF on the reference (-119.4 at ss_hot, 9.3% loading, noise deck only).
+
+## Phase noise
+
+- **FM terms added in power.** The first phase estimates added the FM terms of VT, the varactor gates, the core bias and the tank common mode as if independent, which gave -107.2 dBc/Hz at ss_hot. The tank common mode reaches the frequency directly (-34 to -50 MHz/V) and through the gate reference in phase, and the two add in amplitude. The tuning module now runs one noise analysis whose output is the sum of each node's voltage times its sensitivity, which gives -105.0 dBc/Hz of FM alone at ss_hot for the same circuit.
+- **Common part of the single-ended ISF.** A charge into one tank node is half common mode, and the common-mode loop restores the tank common mode over hundreds of ns, so that part of the injected phase had not settled at the 15 ns read. Through its DC term of -0.45 it put the NMOS flicker at -104 dBc/Hz at tt. The device terms now take the differential part of each node's ISF, and the common-mode path stays with the FM term.
+- **Phase noise at ss_hot (open).** The estimate misses -108 dBc/Hz at ss_hot, where the picked code runs at VTUNE 0.69 V with Kvco near 345 MHz/V and the tank common mode carries 66 nV/rtHz at 1 MHz from the thermal noise of a dozen bias resistors through the plant's gain. Three tries, estimated with the phase bench at ss_hot on the extracted core (the FM part with the correlated sum): the gate feeds and quieter bias above (kept, -105.0 dBc/Hz of FM); 1.9 kohm feeds (drawn and DRC clean, -105.8, 0.8 dB better at twice the feed loading, not kept); 1.9 kohm feeds with half the error-pair degeneration and 50 pF or 150 pF more on the gate reference, in a copy of the noise deck (-108.0 and -108.7 of FM alone, -107.1 and -107.7 with the device terms). No single source leads the rest: the bench's 1 kohm VT source, the two gate feeds and the nbias resistors each give 0.8 to 1.6 Hz/rtHz of the 5.6 Hz/rtHz of frequency noise left. The row needs a tank common mode that is quiet at 1 MHz.
+- **Saving the oscillator state.** `print all` printed every point and cut long vector names, so the state is written with `write` as a binary raw file. An `.ic` on BSIM4's internal body nodes is ignored, so they restart at 0 V, which costs about 1e-4 rad.
+- **Restart check over the pulse cycle.** The check read a 1.5 mrad jump, which was the integration error of the breakpoint cycle that every run shares. It now compares only the cycles before the first pulse.
+- **Linearity point at the ISF's maximum.** The largest h of TN, whose ISF is negative almost all round, lay near zero and gave a ratio of 2.056. The check now takes the largest |h| and the largest |h| at least a quarter cycle away.
+- **ISF runs at 4 ps.** With a 20 ns settle and an 8-cycle read they took 1100 to 1236 CPU-s a corner. A 5 ps grid (Gamma within 0.003 of a 2 ps grid), a 15 ns settle and a 5-cycle read hold the differential ISF and cost about 850 CPU-s.
+- **Reference grid without the pulse breakpoints.** A reference run without the PWL time points sat 1.4 mrad from a zero-charge run with them, comparable to the injected shifts, so every run carries the same 97 time points.
 
 ## Buffers and dividers
 
@@ -55,6 +68,9 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Gear integration at a 20 ps step.** The whole-circuit run put the tank 2.1% below a 4 ps run (tt, code 3: 2363 against 2414 MHz), enough to move the LO out of the band. The run now uses trapezoidal integration with a 20 ps ceiling, 0.7% below the 4 ps run (0.4% at 15 ps, which did not fit the CI time); the count is judged against the tank frequency of the same run, and the LO offset stays on the pending list.
 - **KLU solver in the whole-circuit run.** With KLU, about 1.4 times as fast, the whole-circuit run failed its first nanoseconds ("timestep too small" on EN, Newton steps of -1e6 V in the varactor model) at one corner or another with either integration method and with gmin at 1e-15 S. With the default sparse solver, 150 s runs at all four corners got past the start with both methods, so it stays. While this was chased, the tail node of the nbias sense pair turned out to be held by no device with EN low; an NMOS now holds it at VSS.
 - **Band bench printing the wrong code.** The loop that prints the model's table reused the name of the picked code, so the bench printed code 7 for a run made at code 2.
+
+- **Counter flow hold margin.** With setup and hold margins of 0.1 ns in the stock flow, the fast-corner hold slack (a removal check on the timer reset) came out at +0.092 ns after routing, against +0.107 ns estimated after the tree. Margins of 0.2 ns give +0.229 ns.
+- **Planted varactor slip too small.** Two of three varactor rows still left a covering code at tt and ff_cold, so the planted model fault would have passed there. One row broke the drawn gate buses. The kept slip draws every row with 20 gates (30 a side).
 
 ## Amplitude detector and comparator
 
