@@ -47,6 +47,16 @@ def effective_isf(isf, into, out_of=None):
     return [a - b for a, b in zip(head, tail)]
 
 
+def _single(isf, density, offset):
+    isf = _cycle(isf, "isf")
+    density = _cycle(density, "density")
+    if len(density) != len(isf):
+        raise PhaseNoiseError("isf and density have different grids")
+    if min(density) < 0 or not offset > 0:
+        raise PhaseNoiseError("density must not be negative and the offset must be positive")
+    return isf, density
+
+
 def white_term(isf, density, offset):
     """Single-sideband phase noise of a white, cyclostationary current source, as a power ratio.
 
@@ -54,12 +64,7 @@ def white_term(isf, density, offset):
     one-sided current density S(x) in A^2/Hz, at the same evenly spaced points of one
     cycle. Hajimiri: L(fm) = mean(h^2 S) / (2 (2 pi fm)^2).
     """
-    isf = _cycle(isf, "isf")
-    density = _cycle(density, "density")
-    if len(density) != len(isf):
-        raise PhaseNoiseError("isf and density have different grids")
-    if min(density) < 0 or not offset > 0:
-        raise PhaseNoiseError("density must not be negative and the offset must be positive")
+    isf, density = _single(isf, density, offset)
     mean = sum(h * h * s for h, s in zip(isf, density)) / len(isf)
     return mean / (2 * (2 * math.pi * offset) ** 2)
 
@@ -72,12 +77,7 @@ def flicker_term(isf, density, offset):
     the bias, so its effective ISF is h(x) sqrt(S_f(x)). Hajimiri's c0 term:
     L(fm) = mean(h sqrt(S_f))^2 / (2 (2 pi fm)^2).
     """
-    isf = _cycle(isf, "isf")
-    density = _cycle(density, "density")
-    if len(density) != len(isf):
-        raise PhaseNoiseError("isf and density have different grids")
-    if min(density) < 0 or not offset > 0:
-        raise PhaseNoiseError("density must not be negative and the offset must be positive")
+    isf, density = _single(isf, density, offset)
     mean = sum(h * math.sqrt(s) for h, s in zip(isf, density)) / len(isf)
     return mean * mean / (2 * (2 * math.pi * offset) ** 2)
 
@@ -101,6 +101,16 @@ def figure_of_merit(level, carrier, offset, power):
     return level - 20.0 * math.log10(carrier / offset) + 10.0 * math.log10(power / 1e-3)
 
 
+def _pair(isf_a, isf_b, density_a, density_b, cross, offset):
+    values = [_cycle(v, label) for v, label in ((isf_a, "isf"), (isf_b, "isf"), (density_a, "density"),
+                                                 (density_b, "density"), (cross, "cross density"))]
+    if len({len(v) for v in values}) != 1:
+        raise PhaseNoiseError("the ISFs and densities have different grids")
+    if min(values[2]) < 0 or min(values[3]) < 0 or not offset > 0:
+        raise PhaseNoiseError("densities must not be negative and the offset must be positive")
+    return values
+
+
 def pair_white_term(isf_a, isf_b, density_a, density_b, cross, offset):
     """White term of one source that drives correlated currents into two nodes, as a power ratio.
 
@@ -108,13 +118,7 @@ def pair_white_term(isf_a, isf_b, density_a, density_b, cross, offset):
     cross the real part of their cross density, at each point of the cycle. The
     phase is h_a i_a + h_b i_b, so L(fm) = mean(h_a^2 S_a + h_b^2 S_b + 2 h_a h_b S_ab) / (2 (2 pi fm)^2).
     """
-    values = [_cycle(v, label) for v, label in ((isf_a, "isf"), (isf_b, "isf"), (density_a, "density"),
-                                                 (density_b, "density"), (cross, "cross density"))]
-    if len({len(v) for v in values}) != 1:
-        raise PhaseNoiseError("the ISFs and densities have different grids")
-    h_a, h_b, s_a, s_b, s_ab = values
-    if min(s_a) < 0 or min(s_b) < 0 or not offset > 0:
-        raise PhaseNoiseError("densities must not be negative and the offset must be positive")
+    h_a, h_b, s_a, s_b, s_ab = _pair(isf_a, isf_b, density_a, density_b, cross, offset)
     if any(c * c > 1.0001 * a * b + 1e-60 for a, b, c in zip(s_a, s_b, s_ab)):
         raise PhaseNoiseError("a cross density exceeds the geometric mean of its two densities")
     mean = sum(x * x * a + y * y * b + 2 * x * y * c
@@ -129,13 +133,7 @@ def pair_flicker_term(isf_a, isf_b, density_a, density_b, cross, offset):
     sqrt(S_b) with the sign of the cross density, and upconverted by the DC term
     of the sum h_a sqrt(S_a) +- h_b sqrt(S_b).
     """
-    values = [_cycle(v, label) for v, label in ((isf_a, "isf"), (isf_b, "isf"), (density_a, "density"),
-                                                 (density_b, "density"), (cross, "cross density"))]
-    if len({len(v) for v in values}) != 1:
-        raise PhaseNoiseError("the ISFs and densities have different grids")
-    h_a, h_b, s_a, s_b, s_ab = values
-    if min(s_a) < 0 or min(s_b) < 0 or not offset > 0:
-        raise PhaseNoiseError("densities must not be negative and the offset must be positive")
+    h_a, h_b, s_a, s_b, s_ab = _pair(isf_a, isf_b, density_a, density_b, cross, offset)
     mean = sum(x * math.sqrt(a) + math.copysign(1.0, c) * y * math.sqrt(b)
                for x, y, a, b, c in zip(h_a, h_b, s_a, s_b, s_ab)) / len(h_a)
     return mean * mean / (2 * (2 * math.pi * offset) ** 2)

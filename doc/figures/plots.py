@@ -54,6 +54,12 @@ def tuning_curves(folder):
     fig.savefig(HERE / "f_vtune.png", **STYLE)
 
 
+def finish(axis, fig, title, name, legend=8):
+    axis.set_title(title, fontsize=9)
+    axis.legend(fontsize=legend)
+    fig.savefig(HERE / name, **STYLE)
+
+
 def startup(folder):
     fig, axis = plt.subplots(figsize=(5.5, 3.2))
     for corner in ("tt", "ss_cold"):
@@ -63,9 +69,7 @@ def startup(folder):
         axis.plot(np.asarray(peak_time) * 1e9, peak, label=corner)
     axis.set_xlabel("time from the start of the run (ns), EN at 5 ns")
     axis.set_ylabel("swing envelope (V, peak differential)")
-    axis.set_title("start-up from a 1 mV imbalance (extracted core)", fontsize=9)
-    axis.legend(fontsize=8)
-    fig.savefig(HERE / "startup.png", **STYLE)
+    finish(axis, fig, "start-up from a 1 mV imbalance (extracted core)", "startup.png")
 
 
 def phase_noise(folder):
@@ -81,9 +85,7 @@ def phase_noise(folder):
     axis.axhline(-108, color="k", linestyle="--", linewidth=0.8)
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("L (dBc/Hz)")
-    axis.set_title("phase-noise estimate (model), 1 MHz terms taken at 20 or 30 dB/decade", fontsize=9)
-    axis.legend(fontsize=7)
-    fig.savefig(HERE / "phase_noise.png", **STYLE)
+    finish(axis, fig, "phase-noise estimate (model), 1 MHz terms taken at 20 or 30 dB/decade", "phase_noise.png", 7)
 
 
 def isf(folder):
@@ -98,9 +100,7 @@ def isf(folder):
     axis.axhline(0, color="k", linewidth=0.5)
     axis.set_xlabel("phase of TP - TN (rad, 0 at its rising zero crossing)")
     axis.set_ylabel("ISF (normalised to q_max)")
-    axis.set_title("tt: ISF from charge injection (extracted core)", fontsize=9)
-    axis.legend(fontsize=8)
-    fig.savefig(HERE / "isf.png", **STYLE)
+    finish(axis, fig, "tt: ISF from charge injection (extracted core)", "isf.png")
 
 
 def main():
