@@ -34,9 +34,9 @@ another run.
      - At least 175 MHz a band, taken at the corner's own swing, and a 30 MHz step.
      - ``band`` bench prints the code and both margins; ``make sweep-bands`` runs all eight codes
        at both VTUNE ends (recorded in the datasheet)
-     - run; the picked code covers the band at every corner with transistor margins of 34.2 MHz
-       or more on the extracted core (the CI run of 77b3c69, after DR15); ``make sweep-bands``
-       has not been run on the extracted core (pending)
+     - run; the picked code covers the band at every corner with transistor margins of 48.3 MHz
+       or more on the extracted core (the CI run of eb4cb20, after DR15); ``make sweep-bands`` on the
+       extracted leaves reads the model within 0.98% at every code, both VTUNE ends and every corner
    * - DR3
      - Varactor gates at VDD/2 centre the C-V transition at VTUNE 0.42 to 0.62 V, so f(0.9 V)
        sits above the band.
@@ -48,10 +48,12 @@ another run.
    * - DR4
      - Varactor gates on the tank make the tank common mode an FM input with the full Kvco.
      - high
-     - MIM-coupled varactor gates; FM terms for VT, gate bias nodes and common mode in the
-       phase model.
-     - phase model (not built yet)
-     - open; phase model not built
+     - MIM-coupled varactor gates fed through 3.9 kohm from a 51 pF reference; one joint FM term
+       for VT, the gate common mode, the core's gate biases and the tank common mode in the
+       phase model, since they share noise sources.
+     - ``phase`` bench, ``tuning`` bench
+     - open; the phase estimate misses -108 dBc/Hz at tt, ss_hot and ss_cold (-106.5, -104.4 and -104.2 dBc/Hz, and -108.4 at ff_cold, the FM
+       term 89 to 96% of it, the CI run of eb4cb20), listed in ``signoff/pending``
    * - DR5
      - Two current references in one series stack differ by 8 to 9% and slew the common mode
        into triode within 15 ns of EN.
@@ -133,7 +135,7 @@ Review of the first circuit
 The first circuit (commit cb71299) was read against its size comments and the waveforms of
 its CI run, with a few short schematic runs, and one reviewer with no part in the design read
 the specification, the plan and the circuits. Nine more cases came out (DR13 to DR21). The
-states below are from the CI run of commit 77b3c69, with the five drawn leaves of the core
+states below name the CI run they come from, each with the five drawn leaves of the core
 extracted. Noise and FM figures are estimates from .noise with the bias nodes held at
 their oscillating averages.
 
@@ -151,10 +153,10 @@ their oscillating averages.
      - The varactor gates follow the tank common mode above the 0.47 MHz corner of their 100 kohm
        feeds, 75 to 96 nV/rtHz at 1 MHz, about -100 dBc/Hz at tt and -96 dBc/Hz at ss_hot.
      - high
-     - None kept. Three tries (a quieter PMOS bias, stiffer gate feeds, gates fed from VDD) are
-       recorded with the design failures; the best left 9 nV/rtHz and loaded the tank by 5%.
+     - 3.9 kohm gate feeds from a 51 pF gate-oxide reference, a quieter kick device and error
+       pair (4.1% of tank loading). The earlier tries are recorded with the design failures.
      - ``tuning`` bench, project row ``tuning_gate`` at every corner
-     - open; -94.9 dBc/Hz at ss_hot and -99.9 to -95.4 dBc/Hz elsewhere (the CI run of 77b3c69), listed in ``signoff/pending``
+     - open; -113.4 dBc/Hz at ss_cold, -114.1 at tt, -114.0 at ss_hot and -118.8 at ff_cold (the CI run of eb4cb20), listed in ``signoff/pending``
    * - DR14
      - 20 kohm in series with VTUNE gives 18 to 23 nV/rtHz on VT, about -108 dBc/Hz at ss_hot.
      - high
@@ -173,19 +175,23 @@ their oscillating averages.
      - medium
      - Block susceptances from drive simulations, the coil with its resistance, no fitted term.
      - ``model_agreement`` and all codes at both VTUNE ends
-     - open; the model is rebuilt with the phase model
+     - fixed; no fitted term, model agreement 0.62% (ff_cold) at worst (the CI run of eb4cb20),
+       within 0.98% at every code and both ends in ``make sweep-bands``
    * - DR17
      - .noise across the cycle with only TP and TN held puts the gates at their bias levels.
      - medium
      - Every terminal of each noisy device held at its transient value.
      - phase model, its known-answer test
-     - open; the phase model is not built
+     - fixed; each transistor's terminals held, its gate on its own network behind a choke
+       (``frolc/noise.py``, ``tests/test_noise.py``); the arithmetic's known-answer tests in
+       ``tests/test_phase.py``
    * - DR18
      - Charge-injection ISF runs drift more than the injected shift unless they share one grid.
      - medium
      - One fixed grid, each injection restarted from one saved steady state.
      - phase model, its linearity check and the CI time
-     - open; the phase model is not built
+     - fixed; every run's time vector must equal the reference's, double-charge ratios
+       1.975 to 2.012 at every corner, ISF runs 14 to 16 CPU-minutes a corner, CI 56.5 minutes
    * - DR19
      - ``signoff/sweeps.toml`` held every locked row but only the sweep benches.
      - medium

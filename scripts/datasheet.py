@@ -26,6 +26,8 @@ SHORT_CYCLES = 2
 TCLK = 31.25e-9
 RATIO = 16
 MODEL_ERROR = 0.01
+BLOCKS = {"xcore": "core", "xnb": "nbias", "xpb": "pbias", "xvar": "varactor reference", "xbank": "band bank",
+          "xbufp": "LOP buffer chain", "xbufn": "LON buffer chain", "xdet": "peak detector"}
 
 
 def bench(folder, name, corners=CORNERS):
@@ -104,8 +106,8 @@ def phase_section(phase):
 
 def supply_section(supply, whole):
     run = supply["tt"]
-    blocks = sorted((key[len("idd_"):-len("_ua")], value) for key, value in run.items()
-                    if key.startswith("idd_") and key.endswith("_ua"))
+    blocks = [(BLOCKS.get(key[len("idd_"):-len("_ua")], key), value) for key, value in run.items()
+              if key.startswith("idd_x") and key.endswith("_ua")]
     lines = ["### Supply", "",
              "Supply current of each block of the loaded VCO at tt, 1.8 V, model's code, VTUNE 0.9 V "
              "(extracted core):", "", "| block | current (uA) |", "|---|---|"]
@@ -168,7 +170,7 @@ def tester_section(band):
 
 def readme_phase(phase, label):
     """The README's short table: the estimate at each corner and its three largest terms."""
-    lines = [f"From {label}; model estimates on the extracted core.", "",
+    lines = [f"From {label}; model estimates on the extracted core, fm being the joint term of the FM nodes.", "",
              "| corner | L(1 MHz) (dBc/Hz) | FoM (dBc/Hz) | largest terms (share) |", "|---|---|---|---|"]
     for c in CORNERS:
         run = phase[c]
