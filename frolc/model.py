@@ -172,6 +172,20 @@ def flat_vco(coil=False, supply=(CORE,)):
     return "vground vss 0 0\n" + "\n".join(lines) + "\n", blocks
 
 
+def flat_pins(code, vtune, supply=None, start=True):
+    """The supply, pin sources and loads of spice.vco_fixture for a flat_vco netlist.
+
+    supply, when given, replaces the corner's VDD in every source. Without start,
+    the tank is not started apart.
+    """
+    lines = [line for line in spice.vco_fixture(code, vtune, en_delay_ns=None, imbalance=0.1).splitlines()
+             if not line.startswith("xv ") and (start or not line.startswith(".ic"))]
+    text = "\n".join(lines)
+    if supply is not None:
+        text = re.sub(r"\{[^}]*\}", lambda match: match.group(0).replace("vdd", f"{supply:.4f}"), text)
+    return text + "\n" + "\n".join(f"vlink{bit} b{bit} band{bit} 0" for bit in range(3)) + "\n"
+
+
 def drive_loads(corner, code, vtune, amplitude, frequency, bias, name="loads"):
     """Every block of the loaded VCO driven by one floating sine across TP and TN.
 
@@ -180,26 +194,14 @@ def drive_loads(corner, code, vtune, amplitude, frequency, bias, name="loads"):
     common mode and the core's supply current.
     """
     loads, blocks = flat_vco()
-    bits = [(code >> bit) & 1 for bit in range(3)]
     pins = {block: [pin for pin in ("tp", "tn") if f"vam_{block}_{pin} " in loads] for block in blocks}
     meters = [f"vam_{block}_{pin}" for block in blocks for pin in pins[block]] + [f"vam_{CORE}_vdd"]
     # the calibration run names the nodes inside its xv instance
     start = " ".join(f"v({node.removeprefix('xv.')})={value:.5f}" for node, value in bias.items())
-    netlist = loads + f"""
-vsup vdds 0 {{vdd}}
-rsup vdds vdd 0.5
-ven ens 0 dc {{vdd}}
-ren ens en 50
-vtune vts 0 dc {vtune}
-rtune vts vtune 1k
-vb0 band0 0 {{{bits[0]}*vdd}}
-vb1 band1 0 {{{bits[1]}*vdd}}
-vb2 band2 0 {{{bits[2]}*vdd}}
-vref vrs 0 0.2125
-rref vrs vrefamp 1k
+    # The varactor and the bank stay in, although their own runs give the model their
+    # admittance, since the varactor's reference feeds the common-mode loop.
+    netlist = loads + flat_pins(code, vtune, start=False) + f"""
 vdrive tp tn dc 0 sin(0 {amplitude:.5f} {frequency:.6g})
-clop lop 0 20f
-clon lon 0 20f
 .ic {start}
 """
     time, column = spice.record(corner, name, f"frolc {name}", netlist, ["tp", "tn"], DRIVE_NS,

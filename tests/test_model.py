@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -95,3 +96,18 @@ def test_phasor_needs_cycles():
     time = np.linspace(0, 1e-9, 50)
     with pytest.raises(model.ModelError):
         model.phasor(time, np.sin(time), 1e9)
+
+
+def test_flat_pins_feed_the_flat_netlist():
+    text = model.flat_pins(2, 0.9)
+    lines = text.splitlines()
+    assert not any(line.startswith("xv ") for line in lines)
+    assert {f"vlink{bit} b{bit} band{bit} 0" for bit in range(3)} <= set(lines)
+    assert any(line.startswith(".ic") for line in lines)
+    assert not any(line.startswith(".ic") for line in model.flat_pins(2, 0.9, start=False).splitlines())
+
+
+def test_flat_pins_on_another_supply():
+    text = model.flat_pins(1, 0.3, supply=1.75)
+    assert "vsup vdds 0 {1.7500}" in text and "{1*1.7500}" in text
+    assert not [braces for braces in re.findall(r"\{[^}]*\}", text) if "vdd" in braces]

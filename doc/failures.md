@@ -31,13 +31,13 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
   A centre-tapped coil with a capacitor at the tap was then put into a copy of the bench's gate noise deck at tt (extracted core, coil halves coupled with k = 0.6, an ideal capacitor). There the tank common mode is a node of about 170 ohm at 1 MHz, held by the two core devices and the common-mode loop and driven by the noise of the bias nodes through the plant's gain of about 15. 100 pF at the tap moved the tank common mode only from 108 to 107 nV/rtHz, 1 nF to 52 nV/rtHz and 10 nF to 5.9 nV/rtHz, so a tap capacitor of any size that the macro can hold does not quiet it. The same deck puts the nbias kick device (60 nV/rtHz of gate common mode) and the error pair of the common-mode loop (33 nV/rtHz) ahead of every other source.
 
-- **Gate feeds and bias noise.** The varactor gates now take 3.9 kohm feeds from a 51 pF gate-oxide reference, the nbias kick device is 5 x 3 um over 1.2 kohm and the pbias error pair 3 x 0.5 um (m = 8). The tuning bench reads -113.4 to -118.8 dBc/Hz on the gate path (extracted core), 4.1% of tank loading, and the swing at ss_hot fell from 0.712 to 0.666 V. Tries not kept: 3.9 kohm feeds with the old bias devices (-111.4 dBc/Hz at ss_hot, the kick device still led); about 27 pF on the reference (-111.5 at ss_hot); a MOS capacitor under the MIMs, which the kit's capm.10 rule and Magic's tap reach rule forbid; 1 kohm feeds with 1 nF on the reference (-119.4 at ss_hot, 9.3% loading, noise deck only).
+- **Gate feeds and bias noise.** The varactor gates now take 3.9 kohm feeds from a 51 pF gate-oxide reference, the nbias kick device is 5 x 3 um over 1.2 kohm and the pbias error pair 3 x 0.5 um (m = 8). The tuning bench reads -113.4 to -118.8 dBc/Hz on the gate path (extracted core, the CI run of eb4cb20), 4.1% of tank loading, and the swing at ss_hot fell from 0.712 to 0.666 V. Tries not kept: 3.9 kohm feeds with the old bias devices (-111.4 dBc/Hz at ss_hot, the kick device still led); about 27 pF on the reference (-111.5 at ss_hot); a MOS capacitor under the MIMs, which the kit's capm.10 rule and Magic's tap reach rule forbid; 1 kohm feeds with 1 nF on the reference (-119.4 at ss_hot, 9.3% loading, noise deck only).
 
 ## Phase noise
 
 - **FM terms added in power.** The first phase estimates added the FM terms of VT, the varactor gates, the core bias and the tank common mode as if independent, which gave -107.2 dBc/Hz at ss_hot. The tank common mode reaches the frequency directly (-34 to -50 MHz/V) and through the gate reference in phase, and the two add in amplitude. The tuning module now runs one noise analysis whose output is the sum of each node's voltage times its sensitivity, which gives -105.0 dBc/Hz of FM alone at ss_hot for the same circuit.
 - **Common part of the single-ended ISF.** A charge into one tank node is half common mode, and the common-mode loop restores the tank common mode over hundreds of ns, so that part of the injected phase had not settled at the 15 ns read. Through its DC term of -0.45 it put the NMOS flicker at -104 dBc/Hz at tt. The device terms now take the differential part of each node's ISF, and the common-mode path stays with the FM term.
-- **Phase noise at ss_hot (open).** The estimate misses -108 dBc/Hz at ss_hot, where the picked code runs at VTUNE 0.69 V with Kvco near 345 MHz/V and the tank common mode carries 66 nV/rtHz at 1 MHz from the thermal noise of a dozen bias resistors through the plant's gain. Three tries, estimated with the phase bench at ss_hot on the extracted core (the FM part with the correlated sum): the gate feeds and quieter bias above (kept, -105.0 dBc/Hz of FM); 1.9 kohm feeds (drawn and DRC clean, -105.8, 0.8 dB better at twice the feed loading, not kept); 1.9 kohm feeds with half the error-pair degeneration and 50 pF or 150 pF more on the gate reference, in a copy of the noise deck (-108.0 and -108.7 of FM alone, -107.1 and -107.7 with the device terms). No single source leads the rest: the bench's 1 kohm VT source, the two gate feeds and the nbias resistors each give 0.8 to 1.6 Hz/rtHz of the 5.6 Hz/rtHz of frequency noise left. The row needs a tank common mode that is quiet at 1 MHz.
+- **Phase noise at ss_hot (open).** The estimate misses -108 dBc/Hz at ss_hot, where the picked code runs at VTUNE 0.69 V with Kvco near 345 MHz/V and the tank common mode carries 66 nV/rtHz at 1 MHz from the thermal noise of a dozen bias resistors through the plant's gain. Three tries, estimated with the phase bench at ss_hot on the extracted core (signoff sim runs on the working tree before commit 621bd4b, the FM part with the correlated sum): the gate feeds and quieter bias above (kept, -105.0 dBc/Hz of FM); 1.9 kohm feeds (drawn and DRC clean, -105.8, 0.8 dB better at twice the feed loading, not kept); 1.9 kohm feeds with half the error-pair degeneration and 50 pF or 150 pF more on the gate reference, in a copy of the noise deck (-108.0 and -108.7 of FM alone, -107.1 and -107.7 with the device terms). No single source leads the rest: the bench's 1 kohm VT source, the two gate feeds and the nbias resistors each give 0.8 to 1.6 Hz/rtHz of the 5.6 Hz/rtHz of frequency noise left. The row needs a tank common mode that is quiet at 1 MHz.
 - **Saving the oscillator state.** `print all` printed every point and cut long vector names, so the state is written with `write` as a binary raw file. An `.ic` on BSIM4's internal body nodes is ignored, so they restart at 0 V, which costs about 1e-4 rad.
 - **Restart check over the pulse cycle.** The check read a 1.5 mrad jump, which was the integration error of the breakpoint cycle that every run shares. It now compares only the cycles before the first pulse.
 - **Linearity point at the ISF's maximum.** The largest h of TN, whose ISF is negative almost all round, lay near zero and gave a ratio of 2.056. The check now takes the largest |h| and the largest |h| at least a quarter cycle away.
