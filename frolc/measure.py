@@ -325,3 +325,51 @@ def phase_shift(reference_time, reference, time, value, start=None, stop=None, m
     if np.ptp(offsets) > 0.25 * period:
         raise MeasurementError(f"crossing offsets spread over {np.ptp(offsets) / period:.2f} of a period")
     return float(2 * math.pi * np.mean(offsets) / period)
+
+
+# PER-CYCLE SERIES AND TONES
+
+def cycle_series(time, reference, value=None, start=None, stop=None):
+    """Centre, frequency and (with value) mean of each whole cycle of reference in the window.
+
+    A cycle runs from one rising zero crossing of reference to the next. Returns
+    three arrays; the means are None without value.
+    """
+    edges = crossings(time, reference, "rise", 0.0, start, stop)
+    if edges.size < 3:
+        raise MeasurementError(f"{edges.size} rising crossings, need 3")
+    centres = (edges[:-1] + edges[1:]) / 2
+    frequencies = 1.0 / np.diff(edges)
+    if value is None:
+        return centres, frequencies, None
+    time, value = _checked(time, value)
+    total = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[:-1] + value[1:]) / 2)))
+    # trapezoid area up to each edge, exact for the linear interpolation of value
+    before = np.clip(np.searchsorted(time, edges) - 1, 0, time.size - 2)
+    head = np.interp(edges, time, value)
+    area = total[before] + (edges - time[before]) * (value[before] + head) / 2
+    means = np.diff(area) / np.diff(edges)
+    return centres, frequencies, means
+
+
+def tone_phasor(time, value, frequency, start=None, stop=None, min_periods=1):
+    """Complex amplitude P of the tone at frequency in value, with value = Re(P exp(j w t)) + a + b t.
+
+    The offset and slope are fitted with the tone, by least squares over the window,
+    so a slow drift does not leak into it.
+    """
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasurementError("time and value must be finite 1-D arrays of one length")
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise MeasurementError("the tone frequency must be positive")
+    time, value = _window(time, value, start, stop)
+    if time.size < 8 or (time[-1] - time[0]) * frequency < min_periods:
+        raise MeasurementError(f"the window holds less than {min_periods} periods of the tone")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not increase")
+    angle = 2 * math.pi * frequency * time
+    centre = (time - time.mean()) / (time[-1] - time[0])
+    basis = np.column_stack([np.ones_like(time), centre, np.cos(angle), np.sin(angle)])
+    fit, *_ = np.linalg.lstsq(basis, value, rcond=None)
+    return complex(fit[2], -fit[3])

@@ -407,3 +407,68 @@ def test_step_sensitivities_match_two_steps():
 def test_step_sensitivities_reject_bad_input(f, nodes):
     with pytest.raises(measure.MeasurementError):
         measure.step_sensitivities(f, nodes)
+
+
+# PER-CYCLE SERIES AND TONES
+
+def modulated(deviation=5e6, rate=50e6, stop=60e-9, step=1e-12):
+    """Carrier whose frequency moves as FREQ + deviation cos(2 pi rate t)."""
+    time = np.arange(0.0, stop, step)
+    phase = 2 * math.pi * FREQ * time + deviation / rate * np.sin(2 * math.pi * rate * time)
+    return time, np.sin(phase)
+
+
+def test_cycle_series_frequency_follows_the_modulation():
+    time, carrier = modulated()
+    centres, frequencies, means = measure.cycle_series(time, carrier)
+    assert means is None
+    expected = FREQ + 5e6 * np.cos(2 * math.pi * 50e6 * centres)
+    assert np.max(np.abs(frequencies - expected)) < 0.05 * 5e6
+
+
+def test_cycle_series_means_of_a_ramp_and_a_step():
+    time, carrier = sine()
+    centres, _, means = measure.cycle_series(time, carrier, 0.7 + 1e6 * time)
+    assert np.allclose(means, 0.7 + 1e6 * centres, rtol=0, atol=1e-6)
+    step = np.where(time < 20e-9, 0.2, 0.5)
+    centres, _, means = measure.cycle_series(time, carrier, step + 0.3 * np.sin(2 * math.pi * FREQ * time))
+    assert np.all(np.abs(means[centres < 19e-9] - 0.2) < 2e-3)
+    assert np.all(np.abs(means[centres > 21e-9] - 0.5) < 2e-3)
+
+
+def test_cycle_series_needs_cycles():
+    time, carrier = sine(stop=0.7e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.cycle_series(time, carrier)
+
+
+def test_tone_phasor_known_amplitude_and_phase():
+    time = np.linspace(0.0, 2e-6, 4001)
+    value = 0.3 + 2e4 * time + 1.5e-3 * np.cos(2 * math.pi * 1e6 * time - 0.4)
+    phasor = measure.tone_phasor(time, value, 1e6, start=0.5e-6)
+    assert abs(phasor) == pytest.approx(1.5e-3, rel=1e-6)
+    assert np.angle(phasor) == pytest.approx(-0.4, abs=1e-6)
+
+
+def test_tone_phasor_sine_lags_cosine():
+    time = np.linspace(0.0, 1e-6, 2001)
+    assert measure.tone_phasor(time, np.sin(2 * math.pi * 1e6 * time), 1e6) == pytest.approx(-1j, abs=1e-9)
+    assert measure.tone_phasor(time, -np.sin(2 * math.pi * 1e6 * time), 1e6) == pytest.approx(1j, abs=1e-9)
+
+
+def test_tone_phasor_ignores_another_tone():
+    time = np.linspace(0.0, 1e-6, 3000, endpoint=False)
+    value = np.cos(2 * math.pi * 2e6 * time) + 0.01 * np.cos(2 * math.pi * 1e6 * time)
+    assert measure.tone_phasor(time, value, 1e6) == pytest.approx(0.01, abs=1e-6)
+
+
+def test_tone_phasor_needs_periods_and_finite_input():
+    time = np.linspace(0.0, 1e-6, 101)
+    with pytest.raises(measure.MeasurementError):
+        measure.tone_phasor(time, np.ones_like(time), 1e6, start=0.3e-6)
+    bad = np.ones_like(time)
+    bad[5] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.tone_phasor(time, bad, 1e6)
+    with pytest.raises(measure.MeasurementError):
+        measure.tone_phasor(time, np.ones(50), 1e6)
