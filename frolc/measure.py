@@ -352,7 +352,7 @@ def cycle_series(time, reference, value=None, start=None, stop=None):
     return centres, frequencies, means
 
 
-def tone_phasor(time, value, frequency, start=None, stop=None, min_periods=1):
+def tone_phasor(time, value, frequency, start=None, stop=None, min_periods=0.9):
     """Complex amplitude P of the tone at frequency in value, with value = Re(P exp(j w t)) + a + b t.
 
     The offset and slope are fitted with the tone, by least squares over the window,
@@ -365,7 +365,7 @@ def tone_phasor(time, value, frequency, start=None, stop=None, min_periods=1):
         raise MeasurementError("the tone frequency must be positive")
     time, value = _window(time, value, start, stop)
     if time.size < 8 or (time[-1] - time[0]) * frequency < min_periods:
-        raise MeasurementError(f"the window holds less than {min_periods} periods of the tone")
+        raise MeasurementError(f"the window holds less than {min_periods:g} periods of the tone")
     if np.any(np.diff(time) <= 0):
         raise MeasurementError("time does not increase")
     angle = 2 * math.pi * frequency * time
