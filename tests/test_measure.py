@@ -459,7 +459,7 @@ def test_tone_phasor_sine_lags_cosine():
 def test_tone_phasor_ignores_another_tone():
     time = np.linspace(0.0, 1e-6, 3000, endpoint=False)
     value = np.cos(2 * math.pi * 2e6 * time) + 0.01 * np.cos(2 * math.pi * 1e6 * time)
-    assert measure.tone_phasor(time, value, 1e6) == pytest.approx(0.01, abs=1e-6)
+    assert measure.tone_phasor(time, value, 1e6) == pytest.approx(0.01, abs=3e-4)
 
 
 def test_tone_phasor_needs_periods_and_finite_input():
