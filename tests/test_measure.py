@@ -457,8 +457,8 @@ def test_tone_phasor_sine_lags_cosine():
 
 
 def test_tone_phasor_ignores_another_tone():
-    time = np.linspace(0.0, 1e-6, 3000, endpoint=False)
-    value = np.cos(2 * math.pi * 2e6 * time) + 0.01 * np.cos(2 * math.pi * 1e6 * time)
+    time = np.linspace(0.0, 2e-6, 6000, endpoint=False)
+    value = np.cos(2 * math.pi * 3e6 * time) + 0.01 * np.cos(2 * math.pi * 1e6 * time)
     assert measure.tone_phasor(time, value, 1e6) == pytest.approx(0.01, abs=3e-4)
 
 
