@@ -20,7 +20,6 @@ LEAD = 1.5e-9               # cycles before the first pulse, for the restart che
 PULSE = 1 / 64              # base of each triangular pulse, share of the period
 CHARGE = 0.01               # share of q_max
 SETTLE = 15e-9
-DELAYS = (5e-9, 10e-9)      # earlier reads, kept for the settle check
 CYCLES = 5                  # read window
 SMALL = 1e-3                # charge of the small run, share of CHARGE
 LINEARITY = 0.05            # allowed error of the double-charge ratio against 2
@@ -43,8 +42,7 @@ class Isf:
     a phase advance. gamma is h * q_max, with q_max = c_tank * swing, where
     c_tank = 1 / ((2 pi / period)^2 L1) is the capacitance across the coil and
     swing the peak of TP - TN. probes maps each probe node to its voltage at the
-    same instants in the reference run, and trace maps each earlier read delay
-    (s after phase 0) to h read there. linearity maps "node_point" to the shift
+    same instants in the reference run. linearity maps "node_point" to the shift
     of a double charge over the shift of the single one.
     """
 
@@ -58,7 +56,6 @@ class Isf:
     q_max: float
     charge: float
     settle: float
-    trace: dict
     linearity: dict
     zero_shift: float
     small_error: float
@@ -225,7 +222,6 @@ echo "fig done = 1"
     phases = 2 * math.pi * np.arange(points) / points
     centres = origin + phases / (2 * math.pi) * period
     half_width = PULSE * period / 2
-    delays = sorted({*(delay for delay in DELAYS if delay < settle), settle})
     stop = origin + settle + (CYCLES + 1) * period
     restarted = "\n".join(line for line in fixture.splitlines() if not line.startswith(".ic"))
 
@@ -266,12 +262,10 @@ echo "fig done = 1"
         raise IsfError(f"the restart moved the phase by {jump:.2e} rad and the swing by {step:.2%}")
 
     # READ
-    trace = {delay: {} for delay in delays}
-    for delay in delays:
-        for node in nodes:
-            shifts = [shift(results[f"isf_{node}_{slot:02d}"], delay) for slot in range(points)]
-            trace[delay][node] = np.array(shifts) / charge
-    h = trace.pop(settle)
+    h = {}
+    for node in nodes:
+        shifts = [shift(results[f"isf_{node}_{slot:02d}"], settle) for slot in range(points)]
+        h[node] = np.array(shifts) / charge
     largest = max(float(np.max(np.abs(values))) for values in h.values()) * charge
     zero_shift = shift(results["isf_zero"], settle)
     if abs(zero_shift) > 1e-3 * largest:
@@ -297,6 +291,6 @@ echo "fig done = 1"
 
     sampled = {probe: np.interp(centres, reference_time, reference[f"v({probe.lower()})"]) for probe in probes}
     return Isf(phases=phases, h=h, gamma={node: values * q_max for node, values in h.items()}, probes=sampled,
-               period=period, swing=swing, c_tank=c_tank, q_max=q_max, charge=charge, settle=settle, trace=trace,
+               period=period, swing=swing, c_tank=c_tank, q_max=q_max, charge=charge, settle=settle,
                linearity=ratios, zero_shift=zero_shift, small_error=small_error, restart_jump=jump,
                restart_step=step, runs=1 + len(decks) + len(names), cpu_seconds=_children_cpu() - started)

@@ -149,18 +149,38 @@ op
 """ + "\n".join(analyses) + "\n.endc\n"
     found = spice.run(corner, name, spice.deck(f"frolc {name}", corner, body, levels=()),
                       [f"{label}_{output}" for output in outputs for label in "wf"])
-    result = {}
-    for index, device in enumerate(devices):
+    return dict(zip((device[0] for device in devices), tank_densities(found, len(devices), count)))
+
+
+def tank_densities(figures, device_count, point_count):
+    """The arrays of densities for each device, from the figures that the noise run echoed.
+
+    figures maps each echoed name, such as w_o_d0p3_sum (w at the white frequency,
+    f at the offset), to that output's density in V/rtHz across 1 ohm. Returns one
+    dict for each device in order, with the arrays that densities gives.
+    """
+    if device_count < 1 or point_count < 1:
+        raise NoiseError("no device or no point to read")
+    result = []
+    for index in range(device_count):
         arrays = {}
         for label in "wf":
             for pin in (*TANK, "sum"):
-                arrays[f"{label}_{pin}"] = np.array(
-                    [found[f"{label}_o_d{index}p{point}_{pin}"] ** 2 for point in range(count)])
+                keys = [f"{label}_o_d{index}p{point}_{pin}" for point in range(point_count)]
+                missing = [key for key in keys if key not in figures]
+                if missing:
+                    raise NoiseError(f"the noise run gave no {', '.join(missing)}")
+                values = np.array([figures[key] for key in keys], dtype=float)
+                if not np.all(np.isfinite(values)):
+                    bad = [key for key, value in zip(keys, values) if not np.isfinite(value)]
+                    raise NoiseError(f"the noise run gave a non-finite {', '.join(bad)}")
+                arrays[f"{label}_{pin}"] = values ** 2
+
         entry = {"white_" + pin: arrays[f"w_{pin}"] for pin in TANK}
         entry["white_cross"] = (arrays["w_sum"] - arrays["w_tp"] - arrays["w_tn"]) / 2
         for pin in TANK:
             entry["flicker_" + pin] = np.maximum(arrays[f"f_{pin}"] - arrays[f"w_{pin}"], 0.0)
         flicker_sum = np.maximum(arrays["f_sum"] - arrays["w_sum"], 0.0)
         entry["flicker_cross"] = (flicker_sum - entry["flicker_tp"] - entry["flicker_tn"]) / 2
-        result[device[0]] = entry
+        result.append(entry)
     return result

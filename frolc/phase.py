@@ -2,6 +2,8 @@
 
 import math
 
+BOLTZMANN = 1.380649e-23
+
 
 class PhaseNoiseError(ValueError):
     """An input that cannot give a phase-noise figure."""
@@ -47,6 +49,21 @@ def effective_isf(isf, into, out_of=None):
     return [a - b for a, b in zip(head, tail)]
 
 
+def differential_isf(h_tp, h_tn):
+    """The differential part of the ISFs of TP and TN: (h_TP - h_TN) / 2 into TP and its negative into TN.
+
+    A charge into one tank node is half common mode, and the common-mode loop
+    restores that half too slowly for the injection runs to read it settled. That
+    path belongs to the tank common mode's FM term, so the device terms take this part.
+    """
+    tp = _cycle(h_tp, "h_tp")
+    tn = _cycle(h_tn, "h_tn")
+    if len(tp) != len(tn):
+        raise PhaseNoiseError("the two ISFs have different grids")
+    half = [(a - b) / 2 for a, b in zip(tp, tn)]
+    return half, [-x for x in half]
+
+
 def _single(isf, density, offset):
     isf = _cycle(isf, "isf")
     density = _cycle(density, "density")
@@ -67,6 +84,19 @@ def white_term(isf, density, offset):
     isf, density = _single(isf, density, offset)
     mean = sum(h * h * s for h, s in zip(isf, density)) / len(isf)
     return mean / (2 * (2 * math.pi * offset) ** 2)
+
+
+def tank_loss_term(h_tp, h_tn, conductance, kelvin, offset):
+    """White term of the tank's parallel loss conductance across TP and TN, as a power ratio.
+
+    The loss is a current of one-sided density 4 k T G into TP and out of TN, so
+    its effective ISF is h_TP - h_TN.
+    """
+    for name, value in (("conductance", conductance), ("temperature", kelvin), ("offset", offset)):
+        if not (math.isfinite(value) and value > 0):
+            raise PhaseNoiseError(f"{name} must be positive and finite")
+    isf = effective_isf({"tp": h_tp, "tn": h_tn}, "tp", "tn")
+    return white_term(isf, [4 * BOLTZMANN * kelvin * conductance] * len(isf), offset)
 
 
 def flicker_term(isf, density, offset):

@@ -40,6 +40,8 @@ def test_fm_term_rejects_bad_input(args):
 
 
 # IMPULSE SENSITIVITY
+# The terms are far below 1e-12, so every approx of one gives abs=0: pytest.approx
+# otherwise accepts anything within 1e-12 of the expected value.
 
 BOLTZMANN = 1.380649e-23
 
@@ -57,7 +59,7 @@ def tank_case(points=64):
 
 def test_white_term_matches_tank_closed_form():
     isf, density, closed = tank_case()
-    assert phase.white_term(isf, density, 1e6) == pytest.approx(closed, rel=1e-9)
+    assert phase.white_term(isf, density, 1e6) == pytest.approx(closed, rel=1e-9, abs=0)
 
 
 def test_white_term_catches_a_double_density():
@@ -93,7 +95,8 @@ def test_flicker_term_needs_a_dc_term():
     assert phase.flicker_term(odd, [1.0] * points, 1e6) == pytest.approx(0.0, abs=1e-40)
     shifted = [0.25 + h for h in odd]
     # (0.25)^2 / (2 (2 pi 1e6)^2)
-    assert phase.flicker_term(shifted, [1.0] * points, 1e6) == pytest.approx(0.0625 / (2 * (2 * math.pi * 1e6) ** 2))
+    expected = 0.0625 / (2 * (2 * math.pi * 1e6) ** 2)
+    assert phase.flicker_term(shifted, [1.0] * points, 1e6) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_flicker_term_scales_with_density_not_its_root():
@@ -140,8 +143,8 @@ def test_missing_isf_fails():
 def test_pair_white_term_reduces_to_one_node():
     isf, density, closed = tank_case()
     zero = [0.0] * len(isf)
-    assert phase.pair_white_term(isf, zero, density, zero, zero, 1e6) == pytest.approx(closed, rel=1e-9)
-    assert phase.pair_white_term(zero, isf, zero, density, zero, 1e6) == pytest.approx(closed, rel=1e-9)
+    assert phase.pair_white_term(isf, zero, density, zero, zero, 1e6) == pytest.approx(closed, rel=1e-9, abs=0)
+    assert phase.pair_white_term(zero, isf, zero, density, zero, 1e6) == pytest.approx(closed, rel=1e-9, abs=0)
 
 
 def test_pair_white_term_correlation_sign():
@@ -169,7 +172,78 @@ def test_pair_flicker_term_known_answer():
     h_b = [0.5] * points
     # S_a = 4, S_b = 1, positive correlation: DC of 2 h_a + h_b is 0.5 + 0.5 = 1
     value = phase.pair_flicker_term(h_a, h_b, [4.0] * points, [1.0] * points, [2.0] * points, 1e6)
-    assert value == pytest.approx(1.0 / (2 * (2 * math.pi * 1e6) ** 2))
+    assert value == pytest.approx(1.0 / (2 * (2 * math.pi * 1e6) ** 2), rel=1e-9, abs=0)
     # negative correlation: 0.5 - 0.5 = 0
     assert phase.pair_flicker_term(h_a, h_b, [4.0] * points, [1.0] * points, [-2.0] * points, 1e6) == pytest.approx(
         0.0, abs=1e-40)
+
+
+# DIFFERENTIAL PART AND TANK LOSS
+
+def sine(amplitude, points=32, offset=0.0):
+    return [offset + amplitude * math.sin(2 * math.pi * k / points) for k in range(points)]
+
+
+def test_differential_isf_known_answer():
+    h_tp = [1.0 + 0.5 * k for k in range(8)]
+    h_tn = [2.0 - k for k in range(8)]
+    into_tp, into_tn = phase.differential_isf(h_tp, h_tn)
+    assert into_tp == pytest.approx([(a - b) / 2 for a, b in zip(h_tp, h_tn)], rel=1e-12, abs=0)
+    assert into_tn == pytest.approx([(b - a) / 2 for a, b in zip(h_tp, h_tn)], rel=1e-12, abs=0)
+    assert isinstance(into_tp, list) and isinstance(into_tn, list)
+
+
+def test_differential_isf_drops_the_common_part():
+    # the offset that both nodes share drops out
+    into_tp, into_tn = phase.differential_isf(sine(3e12, offset=1e12), sine(-3e12, offset=1e12))
+    assert into_tp == pytest.approx(sine(3e12), rel=1e-12, abs=1e-3)
+    assert into_tn == pytest.approx(sine(-3e12), rel=1e-12, abs=1e-3)
+    common = sine(2e12, offset=5e11)
+    assert phase.differential_isf(common, common) == ([0.0] * 32, [0.0] * 32)
+
+
+@pytest.mark.parametrize("h_tp,h_tn", [([1.0] * 16, [1.0] * 15), ([1.0] * 7, [1.0] * 7),
+                                       ([math.nan] + [1.0] * 15, [1.0] * 16), ([1.0] * 16, [math.inf] * 16)])
+def test_differential_isf_rejects_bad_input(h_tp, h_tn):
+    with pytest.raises(phase.PhaseNoiseError):
+        phase.differential_isf(h_tp, h_tn)
+
+
+def test_tank_loss_term_known_answer():
+    # h_tp = a sin x and h_tn = -a sin x: the source sees 2a sin x, mean square 2 a^2
+    amplitude, conductance, kelvin, offset = 2e12, 2e-3, 300.15, 1e6
+    closed = 2 * amplitude ** 2 * 4 * BOLTZMANN * kelvin * conductance / (2 * (2 * math.pi * offset) ** 2)
+    value = phase.tank_loss_term(sine(amplitude), sine(-amplitude), conductance, kelvin, offset)
+    assert value == pytest.approx(closed, rel=1e-9, abs=0)
+    # the common part of each node's ISF does not reach a source across the tank
+    h_tp, h_tn = sine(amplitude, offset=7e11), sine(-amplitude, offset=7e11)
+    assert phase.tank_loss_term(h_tp, h_tn, conductance, kelvin, offset) == pytest.approx(closed, rel=1e-9, abs=0)
+
+
+def test_tank_loss_term_takes_the_differential_part_alike():
+    h_tp, h_tn = sine(2e12, offset=4e11), sine(-1.5e12, offset=-2e11)
+    whole = phase.tank_loss_term(h_tp, h_tn, 2e-3, 300.15, 1e6)
+    half = phase.tank_loss_term(*phase.differential_isf(h_tp, h_tn), 2e-3, 300.15, 1e6)
+    assert half == pytest.approx(whole, rel=1e-9, abs=0)
+
+
+def test_tank_loss_term_of_a_common_mode_isf_is_zero():
+    common = sine(2e12, offset=5e11)
+    assert phase.tank_loss_term(common, common, 2e-3, 300.15, 1e6) == 0.0
+
+
+@pytest.mark.parametrize("conductance,kelvin,offset", [(0.0, 300.0, 1e6), (-2e-3, 300.0, 1e6), (2e-3, 0.0, 1e6),
+                                                       (2e-3, -300.0, 1e6), (math.nan, 300.0, 1e6),
+                                                       (2e-3, math.inf, 1e6), (2e-3, 300.0, 0.0)])
+def test_tank_loss_term_rejects_bad_input(conductance, kelvin, offset):
+    with pytest.raises(phase.PhaseNoiseError):
+        phase.tank_loss_term(sine(2e12), sine(-2e12), conductance, kelvin, offset)
+
+
+def test_tank_loss_term_rejects_bad_isf():
+    with pytest.raises(phase.PhaseNoiseError):
+        phase.tank_loss_term(sine(2e12), sine(-2e12, points=16), 2e-3, 300.0, 1e6)
+    with pytest.raises(phase.PhaseNoiseError):
+        phase.tank_loss_term([1e12] * 4, [-1e12] * 4, 2e-3, 300.0, 1e6)
+    with pytest.raises(phase.PhaseNoiseError):
+        phase.tank_loss_term([math.nan] * 16, [1e12] * 16, 2e-3, 300.0, 1e6)
