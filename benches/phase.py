@@ -23,7 +23,6 @@ import numpy as np
 from frolc import isf, model, noise, phase, spice, tuning
 
 OFFSET = 1e6
-BOLTZMANN = 1.380649e-23
 POINTS = 32
 
 
@@ -44,27 +43,28 @@ def main():
     code, covered = tank.pick()
     vtune = tank.tuning_voltage(code, model.CENTER)
 
+    state = isf.steady_state(corner, code, vtune)
     cycle = isf.measure(corner, code, vtune, nodes=("tp", "tn"), points=POINTS, probes=noise.probes(corner),
-                        jobs=jobs)
+                        jobs=jobs, state=state)
     carrier = 1.0 / cycle.period
-    differential = (np.asarray(cycle.h["tp"]) - np.asarray(cycle.h["tn"])) / 2
-    h_tp, h_tn = list(differential), list(-differential)
+    h_tp, h_tn = phase.differential_isf(cycle.h["tp"], cycle.h["tn"])
+    differential = np.asarray(h_tp)
 
     # TERMS
     terms = {}
     labels = device_labels(noise.core_elements(corner))
-    for name, density in noise.densities(corner, cycle.probes, carrier, OFFSET).items():
+    densities = noise.densities(corner, cycle.probes, carrier, OFFSET)
+    for name, density in densities.items():
         label = labels[name]
         terms[f"{label}_white"] = phase.pair_white_term(h_tp, h_tn, density["white_tp"], density["white_tn"],
                                                         density["white_cross"], OFFSET)
         terms[f"{label}_flicker"] = phase.pair_flicker_term(h_tp, h_tn, density["flicker_tp"],
                                                             density["flicker_tn"], density["flicker_cross"], OFFSET)
     loss = tank.loss(code, vtune)
-    kelvin = corner.temp + 273.15
-    terms["tank_loss"] = phase.white_term(phase.effective_isf({"tp": h_tp, "tn": h_tn}, "tp", "tn"),
-                                          [4 * BOLTZMANN * kelvin * loss] * POINTS, OFFSET)
+    terms["tank_loss"] = phase.tank_loss_term(h_tp, h_tn, loss, corner.temp + 273.15, OFFSET)
     # the FM nodes share noise sources, so only their joint term enters the total
-    fm, _ = tuning.fm_terms(corner, code, vtune)
+    baseband = tuning.baseband_sources(corner, densities, labels)
+    fm, stand_in, fm_noise = tuning.fm_terms(corner, code, vtune, state=state, core_noise=baseband, jobs=jobs)
     terms["fm"] = phase.from_dbc(fm["all"]["dbc"])
 
     total = sum(terms.values())
@@ -101,9 +101,22 @@ def main():
         if name == "all":
             print(f"fm_deviation_hz = {term['density']:.3f}")
             continue
-        print(f"fm_{name}_k_mhz_per_v = {term['k_hz_per_v'] / 1e6:.1f}")
+        print(f"fm_{name}_step_mv = {term['step_v'] * 1e3:.3f}")
+        print(f"fm_{name}_k_mhz_per_v = {term['k_hz_per_v'] / 1e6:.2f}")
         print(f"fm_{name}_nv = {term['density'] * 1e9:.3f}")
         print(f"fm_{name}_alone_dbc = {term['dbc']:.2f}")
+    print(f"pn_vt_dbc = {fm['vt']['dbc']:.2f}")
+    print(f"pn_gate_dbc = {fm['gate']['dbc']:.2f}")
+    for key in stand_in.drift:
+        print(f"fm_drift_{key}_pct = {100 * stand_in.drift[key]:.2f}")
+        print(f"fm_settling_{key}_pct = {100 * stand_in.settling[key]:.2f}")
+    for key, transfer in fm_noise["transfers"].items():
+        print(f"fm_transfer_{key}_hz_per_na = {abs(transfer['frequency']) * 1e-9:.3f}")
+        print(f"fm_transfer_{key}_tank_ohm = {abs(transfer['tank']):.2f}")
+    deviation = fm_noise["deviation"] ** 2
+    ranked = sorted(fm_noise["sources"].items(), key=lambda item: -item[1])
+    for rank, (label, density) in enumerate(ranked[:5], 1):
+        print(f"fm_source_{rank}_{label.replace('.', '_')}_pct = {100 * density ** 2 / deviation:.2f}")
     for name, value in sorted(terms.items(), key=lambda item: -item[1]):
         print(f"term_{name}_dbc = {phase.dbc(value):.2f}")
         print(f"share_{name}_pct = {100 * value / total:.2f}")

@@ -180,8 +180,25 @@ def _differential(vectors):
 
 # MEASUREMENT
 
-def measure(corner, code, vtune, nodes=("tp", "tn"), points=32, probes=(), jobs=1, settle=SETTLE):
+def steady_state(corner, code, vtune, name="isf_state"):
+    """The loaded VCO run into steady oscillation; every vector of the last KEPT of the run."""
+    body = spice.vco_fixture(code, vtune, en_delay_ns=None, imbalance=0.1) + f"""
+.control
+set num_threads=1
+save all
+tran {STEP:.4g} {STATE_NS:.0f}n {STATE_NS - KEPT * 1e9:.0f}n {STEP:.4g}
+write {name}.raw
+echo "fig done = 1"
+.endc
+"""
+    spice.run(corner, name, spice.deck(f"frolc {name}", corner, body), ["done"])
+    return read_raw(corner.folder / f"{name}.raw")
+
+
+def measure(corner, code, vtune, nodes=("tp", "tn"), points=32, probes=(), jobs=1, settle=SETTLE, state=None):
     """ISF of nodes at points phases of the cycle, every run restarted from one steady state of the loaded VCO.
+
+    state is that steady state as steady_state returns it, run here when not given.
 
     Returns an Isf. Raises spice.SimulationError when a run fails or leaves the
     reference's time grid, and IsfError when a check fails.
@@ -192,17 +209,7 @@ def measure(corner, code, vtune, nodes=("tp", "tn"), points=32, probes=(), jobs=
     fixture = spice.vco_fixture(code, vtune, en_delay_ns=None, imbalance=0.1)
 
     # STEADY STATE
-    body = fixture + f"""
-.control
-set num_threads=1
-save all
-tran {STEP:.4g} {STATE_NS:.0f}n {STATE_NS - KEPT * 1e9:.0f}n {STEP:.4g}
-write isf_state.raw
-echo "fig done = 1"
-.endc
-"""
-    spice.run(corner, "isf_state", spice.deck("frolc isf_state", corner, body), ["done"])
-    saved = read_raw(corner.folder / "isf_state.raw")
+    saved = state if state is not None else steady_state(corner, code, vtune)
     time, differential = _differential(saved)
     period = 1.0 / waveform.frequency(time, differential)
     swing = waveform.swing(time, differential)

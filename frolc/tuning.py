@@ -1,114 +1,578 @@
 """FM terms of the nodes that move the tank frequency at low offsets.
 
-Each node's sensitivity comes from a small step of that node in steady
-oscillation, one node after another, solved together because every step moves
-the other nodes a little. Its noise density comes from .noise at the operating
-point with the bias nodes held at their oscillating averages through DC feeds
-that are open at the offset, so densities and terms are estimates.
+In steady oscillation the core's two transistors conduct only near the peaks,
+so the small-signal circuit that .noise builds at a DC operating point is not
+the one that the bias noise sees. The FM model keeps every other element at its
+DC point, held at its oscillating average, and puts a stand-in for MN and MP: their
+admittance at the offset between the core gates, the core sources and the tank
+common mode. The stand-in comes from current steps into the oscillating VCO with
+its bias nodes held, less the admittance of everything else at the DC point. The
+frequency follows those nodes and the varactor's gate common mode and VT, with
+sensitivities solved together from the same steps. Densities, transfers and terms
+are estimates.
 """
 
-from frolc import measure, phase, spice
+import math
+import re
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from frolc import isf, measure, noise, phase, spice
 
 OFFSET = 1e6
-VTUNE_STEP = 0.05
-GATES = ("xv.xvar.gp", "xv.xvar.gn")
-HELD = ("xv.vbn", "xv.vbp", "xv.sn", "xv.xcore.sp", "tp")
-SETTLE = 150e-9
-SPAN = 25e-9
-SKIP = 5e-9
+OMEGA = 2 * math.pi * OFFSET
+LEAD = 20e-9                # steady span before each step
+SPAN = 80e-9                # after the step
+TAIL = 15e-9                # settled span at the end
 EDGE = 0.2e-9
-# node, how it is stepped, and the step; the order is the order of the steps
-STEPS = (
-    ("gate", "current into both varactor gates", 5e-6),
-    ("vt", "VTUNE", VTUNE_STEP),
-    ("vbn", "current into the NMOS gate bias", 2e-6),
-    ("vbp", "current into the PMOS gate bias", -2e-6),
-    ("tank", "current into both tank nodes", 30e-6),
-)
-OUTPUTS = {"gate": "v(gcm)", "vt": "v(xv.xvar.vt)", "vbn": "v(xv.vbn)", "vbp": "v(xv.vbp)", "tank": "v(tcm)"}
+DRIFT = 0.2                 # allowed drift of the reference, share of each own step
+SETTLED = 0.05              # allowed change over the tail, share of each own step
+# the tank common mode is held through chokes that the tank barely sees: 77 kohm
+# a side at the carrier, 1 kohm at the offset
+TANK_CHOKE = ("5u", "1k")
+HOLDS = {"vbn": "xv.vbn", "vbp": "xv.vbp", "vgb": "xv.xvar.vgb", "vt": "xv.xvar.vt", "vmid": "xv.vmid"}
+GATES = ("xv.xvar.gp", "xv.xvar.gn")
+# current steps into the stand-in's ports and voltage steps of two holds
+PORT_STEPS = {"gate_n": 0.5e-6, "gate_p": 1e-6, "source_n": 20e-6, "source_p": -20e-6, "tank": 20e-6}
+HOLD_STEPS = {"gate": ("vgb", 0.01), "vt": ("vt", 0.01)}
+INJECTIONS = ("vbn", "vbp", "tank", "gates", "vt")
+BLOCKS = {"xnb": "nbias", "xpb": "pbias", "xvar": "varactor", "xcore": "core", "xcms": "cmsense",
+          "xbank": "bank", "xbufp": "buffer_p", "xbufn": "buffer_n", "xdet": "detector", "xcoil": "coil"}
 
 
-def edges():
-    return {name: SETTLE + SPAN * (index + 1) for index, (name, _, _) in enumerate(STEPS)}
+class TuningError(RuntimeError):
+    """A step run or noise deck that cannot give the FM model."""
 
 
-def step(time, size):
-    return f"pwl(0 0 {time:.4g} 0 {time + EDGE:.4g} {size:.4g})"
+@dataclass
+class FmModel:
+    """The stand-in and the sensitivities at one corner, code and tune.
 
-
-def step_run(corner, code, vtune):
-    """Steady oscillation, then one step of each node in STEPS."""
-    at = edges()
-    stop = SETTLE + SPAN * (len(STEPS) + 1)
-    sizes = {name: size for name, _, size in STEPS}
-    tune = f"pwl(0 {vtune} {at['vt']:.4g} {vtune} {at['vt'] + EDGE:.4g} {vtune + sizes['vt']})"
-    sources = [f"ig{index} 0 {node} {step(at['gate'], sizes['gate'])}" for index, node in enumerate(GATES)]
-    sources.append(f"ibn 0 xv.vbn {step(at['vbn'], sizes['vbn'])}")
-    sources.append(f"ibp 0 xv.vbp {step(at['vbp'], sizes['vbp'])}")
-    sources += [f"it{pin} 0 {pin} {step(at['tank'], sizes['tank'])}" for pin in ("tp", "tn")]
-    saved = ["tp", "tn", "xv.xvar.vt", *GATES, *HELD[:-1]]
-    netlist = spice.vco_fixture(code, tune, en_delay_ns=None, imbalance=0.1) + "\n".join(sources) + "\n"
-    time, node = spice.record(corner, "tuning_steps", "frolc tuning-path steps", netlist, saved, stop * 1e9)
-    wave = {"vd": node["tp"] - node["tn"], "gate": (node[GATES[0]] + node[GATES[1]]) / 2,
-            "tp": node["tp"], "vt": node["xv.xvar.vt"], "tank": (node["tp"] + node["tn"]) / 2}
-    wave.update({name: node[name] for name in HELD[:-1]})
-    return time, wave
-
-
-def noise_run(corner, code, vtune, averages, output, name, extra=""):
-    """Noise density at OFFSET on one output, bias nodes held at their averages."""
-    feeds = "\n".join(f"vhold{index} hold{index} 0 dc {averages[node]:.6f}\nlhold{index} hold{index} {node} 1"
-                      for index, node in enumerate(HELD))
-    body = spice.vco_fixture(code, f"dc {vtune} ac 1", en_delay_ns=None) + feeds + f"""
-egcm gcm half {GATES[0]} 0 0.5
-ehalf half 0 {GATES[1]} 0 0.5
-etcm tcm tankhalf tp 0 0.5
-etankhalf tankhalf 0 tn 0 0.5
-{extra}
-.control
-set num_threads=1
-op
-noise {output} vtune lin 1 {OFFSET} {OFFSET}
-setplot noise1
-let density = onoise_spectrum
-echo "fig density = $&density"
-.endc
-"""
-    figures = spice.run(corner, name, spice.deck(f"frolc {name}", corner, body), ["density"])
-    return figures["density"]
-
-
-def fm_terms(corner, code, vtune):
-    """Sensitivity, step, density and phase-noise term of each node in STEPS, each taken
-    alone, and the term of all of them together.
-
-    The nodes share noise sources (the bias noise that moves the tank common mode also
-    reaches the varactor gates), so the terms do not add in power. The total comes from
-    one noise run whose output is the frequency deviation, the sum of each node's
-    voltage times its sensitivity, which keeps their correlation.
+    ports maps each stand-in port to its node in the core (the tank port is both
+    tank nodes), standin is its admittance matrix at OFFSET in port order, and
+    sensitivities maps each frequency node to Hz/V.
     """
-    time, wave = step_run(corner, code, vtune)
-    at = edges()
-    starts = [SETTLE, *(at[name] + SKIP for name, _, _ in STEPS)]
-    windows = [(start, start + SPAN - (SKIP if index else 0)) for index, start in enumerate(starts)]
-    frequencies = [measure.frequency(time, wave["vd"], *window) for window in windows]
-    names = [name for name, _, _ in STEPS]
-    wave_of = {"gate": "gate", "vt": "vt", "vbn": "xv.vbn", "vbp": "xv.vbp", "tank": "tank"}
-    levels = [[measure.cycle_mean(time, wave[wave_of[name]], wave["vd"], *window) for window in windows]
-              for name in names]
-    sensitivities, steps = measure.step_sensitivities(frequencies, levels)
 
-    settled = windows[0]
-    averages = {node: measure.cycle_mean(time, wave[node], wave["vd"], *settled) for node in HELD[:-1]}
-    averages["tp"] = measure.cycle_mean(time, wave["tp"], wave["vd"], *settled)
+    code: int
+    vtune: float
+    ports: dict
+    standin: np.ndarray
+    sensitivities: dict
+    steps: dict
+    averages: dict
+    drift: dict = field(default_factory=dict)
+    settling: dict = field(default_factory=dict)
+    carrier: float = 0.0
+
+
+# NETLISTS
+
+def core_ports(corner):
+    """The stand-in's ports as core nodes: gate and source of MN and MP, and the tank."""
+    devices = noise.noisy_devices(noise.core_elements(corner))
+    ports = {}
+    for name, nodes, model, _ in devices:
+        kind = "p" if "pfet" in model.lower() else "n"
+        channel = [nodes[0], nodes[2]]
+        tank = [node for node in channel if node in noise.TANK]
+        if len(tank) != 1:
+            raise TuningError(f"{name} of the core has no single tank node: {nodes}")
+        channel.remove(tank[0])
+        ports[f"gate_{kind}"] = nodes[1]
+        ports[f"source_{kind}"] = channel[0]
+    if sorted(ports) != ["gate_n", "gate_p", "source_n", "source_p"]:
+        raise TuningError(f"the core does not hold one NMOS and one PMOS: {sorted(ports)}")
+    ports["tank"] = None
+    return {port: ports[port] for port in PORT_STEPS}
+
+
+def probe(port, ports):
+    return "tank" if port == "tank" else noise.probe(ports[port])
+
+
+def core_text(corner, extra=()):
+    """frolc_core with MN and MP taken out, as frolc_core_fm, with extra lines inside."""
+    text = corner.netlist.read_text(errors="replace")
+    head = re.search(rf"^\.subckt\s+{noise.CELL}\s+(.*)$", text, re.IGNORECASE | re.MULTILINE)
+    if not head:
+        raise TuningError(f"{noise.CELL} is not in {corner.netlist}")
+    elements = noise.core_elements(corner)
+    devices = noise.noisy_devices(elements)
+    lines = [f".subckt frolc_core_fm {head.group(1).strip()}"]
+    for name, nodes, model, rest in elements:
+        if any(name == device[0] for device in devices):
+            continue
+        lines.append(" ".join(filter(None, [name, *nodes, model or "", *rest])))
+    return "\n".join([*lines, *extra, ".ends frolc_core_fm"]) + "\n"
+
+
+def vco_text():
+    text = (spice.ROOT / "spice" / "frolc_vco.spice").read_text()
+    text = re.sub(r"^\.subckt frolc_vco ", ".subckt frolc_vco_fm ", text, flags=re.MULTILINE)
+    text = re.sub(r"^(xcore .*) frolc_core$", r"\1 frolc_core_fm", text, flags=re.MULTILINE)
+    text = re.sub(r"^\.ends frolc_vco$", ".ends frolc_vco_fm", text, flags=re.MULTILINE)
+    if "frolc_core_fm" not in text or ".ends frolc_vco_fm" not in text:
+        raise TuningError("frolc_vco.spice no longer has the xcore line or the .ends that the FM decks rename")
+    return text
+
+
+def fixture(code, vtune, level="frolc_vco_fm"):
+    """The oscillator fixture on level, without its start-up .ic."""
+    text = spice.vco_fixture(code, vtune, en_delay_ns=None, imbalance=0.1)
+    lines = [line for line in text.splitlines() if not line.startswith(".ic")]
+    return "\n".join(line[:-len("frolc_vco")] + level if line.startswith("xv ") else line for line in lines) + "\n"
+
+
+def holds(averages, tank=True):
+    """Sources that hold the bias nodes of the step runs, and the tank common mode through chokes."""
+    lines = [f"vhold_{key} {node} 0 dc {averages[key]:.6f}" for key, node in HOLDS.items()]
+    if tank:
+        inductance, resistance = TANK_CHOKE
+        for pin in noise.TANK:
+            lines += [f"lcm_{pin} {pin} cm_{pin} {inductance}", f"rcm_{pin} cm_{pin} cmhold {resistance}"]
+        lines.append(f"vcmhold cmhold 0 dc {averages['tank']:.6f}")
+    return lines
+
+
+def dc_holds(averages, nodes):
+    """1 H chokes that hold nodes at their averages for the DC point and are open at the offset."""
+    lines = []
+    for index, (key, node) in enumerate(nodes.items()):
+        lines += [f"vdc{index} dc{index} 0 dc {averages[key]:.6f}", f"ldc{index} dc{index} {node} 1"]
+    return lines
+
+
+def injection(name, node, size, at=None):
+    """Current into node, or into both tank nodes or both gates, split evenly."""
+    targets = {"tank": noise.TANK, "gates": GATES}.get(node, (node,))
+    value = size / len(targets)
+    if at is None:
+        spec = f"dc 0 ac {value:.6g}"
+    else:
+        spec = f"pwl(0 0 {at:.6e} 0 {at + EDGE:.6e} {value:.6g})"
+    return [f"i{name}{index} 0 {target} {spec}" for index, target in enumerate(targets)]
+
+
+# AVERAGES
+
+def averages(state, ports):
+    """Cycle means of the held nodes, the ports and the frequency nodes in the steady state."""
+    time = state["time"]
+    differential = state["v(tp)"] - state["v(tn)"]
+
+    def mean(*nodes):
+        values = [state.get(f"v({node.lower()})") for node in nodes]
+        if any(value is None for value in values):
+            raise TuningError(f"the steady state has no {', '.join(nodes)}")
+        return measure.cycle_mean(time, sum(values) / len(values), differential)
+
+    result = {key: mean(node) for key, node in HOLDS.items()}
+    result["tank"] = mean(*noise.TANK)
+    result["gate"] = mean(*GATES)
+    for port in ports:
+        if port != "tank":
+            result[port] = mean(noise.probe(ports[port]))
+    return result
+
+
+# STEP RUNS
+
+def _series(vectors, nodes):
+    time = vectors["time"]
+    differential = vectors["v(tp)"] - vectors["v(tn)"]
+    centres, frequencies, _ = measure.cycle_series(time, differential)
+    result = {"frequency": frequencies}
+    for key, names in nodes.items():
+        value = sum(vectors[f"v({name.lower()})"] for name in names) / len(names)
+        result[key] = measure.cycle_series(time, differential, value)[2]
+    return centres, result
+
+
+def step_responses(reference, runs, nodes, at):
+    """Each run less the reference, per cycle from the step on; returns time from the step and the responses."""
+    centres, base = _series(reference, nodes)
+    after = centres >= at
+    responses = {}
+    for name, vectors in runs.items():
+        run_centres, series = _series(vectors, nodes)
+        responses[name] = {key: np.interp(centres[after], run_centres, value) - base[key][after]
+                           for key, value in series.items()}
+    return centres[after] - at, responses, {key: value for key, value in base.items()}, centres
+
+
+def settled(time, response, tail=TAIL):
+    return float(np.mean(response[time >= time[-1] - tail]))
+
+
+def at_offset(time, response, tail=TAIL):
+    """Step response to its transfer at OFFSET: the settled value plus j w times the integral of the rest."""
+    final = settled(time, response, tail)
+    rest = (response - final) * np.exp(-1j * OMEGA * time)
+    return final + 1j * OMEGA * np.trapezoid(rest, time)
+
+
+def characterise(corner, code, vtune, state=None, jobs=1):
+    """The stand-in and the sensitivities, from one reference and seven step runs restarted from state."""
+    ports = core_ports(corner)
+    if state is None:
+        state = isf.steady_state(corner, code, vtune, "fm_state")
+    levels = averages(state, ports)
+    time = state["time"]
+    index = int(np.argmin(np.abs(time - (time[-1] - isf.RESTART_AHEAD))))
+    restart = isf.restart_state(state, index)
+    carrier = measure.frequency(time, state["v(tp)"] - state["v(tn)"])
+
+    nodes = {port: ([probe(port, ports)] if port != "tank" else list(noise.TANK)) for port in ports}
+    nodes["gate"] = list(GATES)
+    nodes["vt"] = [HOLDS["vt"]]
+    saved = sorted({name for names in nodes.values() for name in names})
+    base = fixture(code, vtune, "frolc_vco") + "\n".join(holds(levels)) + "\n"
+    stop = LEAD + SPAN
+
+    def deck(name, step=None):
+        lines = []
+        for port, size in PORT_STEPS.items():
+            target = "tank" if port == "tank" else probe(port, ports)
+            lines += injection(f"s{port}", target, size if step == port else 0.0, LEAD)
+        text = base
+        for key, (hold, size) in HOLD_STEPS.items():
+            level = levels[hold]
+            after = level + (size if step == key else 0.0)
+            text = text.replace(f"vhold_{hold} {HOLDS[hold]} 0 dc {level:.6f}",
+                                f"vhold_{hold} {HOLDS[hold]} 0 pwl(0 {level:.6f} {LEAD:.6e} {level:.6f} "
+                                f"{LEAD + EDGE:.6e} {after:.6f})")
+        return isf.restart_deck(corner, text, restart, "\n".join(lines), saved, stop, name)
+
+    names = [*PORT_STEPS, *HOLD_STEPS]
+    decks = {"fm_reference": deck("fm_reference")}
+    decks.update({f"fm_step_{name}": deck(f"fm_step_{name}", name) for name in names})
+    results = isf._batch(corner, decks, jobs)
+    reference = results.pop("fm_reference")
+    for name, vectors in results.items():
+        if not np.array_equal(vectors["time"], reference["time"]):
+            raise spice.SimulationError(f"{name} left the reference's time grid")
+    since, responses, base, centres = step_responses(reference, {name[8:]: results[name] for name in decks
+                                                                 if name != "fm_reference"}, nodes, LEAD)
+
+    # CHECKS
+    frequency_nodes = names
+    own = {name: settled(since, responses[name][name]) for name in names}
+    drift, settling = {}, {}
+    for name in names:
+        before = base[name][(centres > LEAD / 4) & (centres < LEAD)]
+        after = base[name][centres >= centres[-1] - TAIL]
+        drift[name] = float(np.mean(after) - np.mean(before)) / own[name]
+        tail = responses[name][name]
+        late = since >= since[-1] - TAIL
+        earlier = (since >= since[-1] - 2 * TAIL) & ~late
+        settling[name] = float(np.mean(tail[late]) - np.mean(tail[earlier])) / own[name]
+    if any(abs(value) > DRIFT for value in drift.values()):
+        raise TuningError("the held VCO drifts against its steps: "
+                          + ", ".join(f"{key} {value:.1%}" for key, value in drift.items()))
+    if any(abs(value) > SETTLED for value in settling.values()):
+        raise TuningError("a step has not settled at the end of its run: "
+                          + ", ".join(f"{key} {value:.1%}" for key, value in settling.items()))
+
+    # SENSITIVITIES
+    moves = np.array([[settled(since, responses[step][node]) for node in frequency_nodes] for step in names])
+    shifts = np.array([settled(since, responses[step]["frequency"]) for step in names])
+    cumulative = np.vstack([np.zeros(len(names)), np.cumsum(moves, axis=0)]).T
+    sensitivities, sizes = measure.step_sensitivities(np.concatenate(([0.0], np.cumsum(shifts))),
+                                                      list(cumulative), smallest=1e-4)
+
+    # STAND-IN
+    port_names = list(ports)
+    measured = np.array([[at_offset(since, responses[step][node]) / PORT_STEPS[step] for step in port_names]
+                         for node in port_names])
+    rest = rest_impedance(corner, code, vtune, ports, levels)
+    standin = np.linalg.inv(measured) - np.linalg.inv(rest)
+    return FmModel(code=code, vtune=vtune, ports=ports, standin=standin,
+                   sensitivities=dict(zip(frequency_nodes, sensitivities)),
+                   steps=dict(zip(frequency_nodes, sizes)), averages=levels, drift=drift, settling=settling,
+                   carrier=carrier)
+
+
+def _ac_lines(sources, outputs, prefix):
+    """Control lines: one .ac at OFFSET for each group of sources alone, a unit current in all,
+    echoing every output's real and imaginary part."""
+    lines = []
+    for key, names in sources.items():
+        lines += [f"alter @{name}[acmag] = {1 / len(names):.6g}" for name in names]
+        lines.append(f"ac lin 1 {OFFSET:.6g} {OFFSET:.6g}")
+        for label, expression in outputs.items():
+            lines += [f"let re_ = real({expression})", f"let im_ = imag({expression})",
+                      f'echo "fig {prefix}_{key}_{label}_re = $&re_"', f'echo "fig {prefix}_{key}_{label}_im = $&im_"']
+        lines += [f"alter @{name}[acmag] = 0" for name in names]
+    return lines
+
+
+def _complex(found, prefix, key, label):
+    return complex(found[f"{prefix}_{key}_{label}_re"], found[f"{prefix}_{key}_{label}_im"])
+
+
+def rest_impedance(corner, code, vtune, ports, levels):
+    """Impedance matrix at OFFSET of everything but MN and MP at the DC point, held as in the step runs."""
+    held = {port: probe(port, ports) for port in ports if port != "tank"}
+    sources, lines = {}, []
+    for port in ports:
+        target = "tank" if port == "tank" else probe(port, ports)
+        current = injection(f"z{port}", target, 0.0)
+        lines += current
+        sources[port] = [line.split()[0] for line in current]
+    outputs = {port: ("(v(tp)+v(tn))/2" if port == "tank" else f"v({probe(port, ports)})") for port in ports}
+    body = (vco_text() + core_text(corner) + fixture(code, vtune) + "\n".join(holds(levels)) + "\n"
+            + "\n".join(dc_holds(levels, held)) + "\n" + "\n".join(lines) + "\n.control\nset num_threads=1\nop\n"
+            + "\n".join(_ac_lines(sources, outputs, "z")) + "\n.endc\n")
+    found = spice.run(corner, "fm_rest", spice.deck("frolc fm_rest", corner, body, levels=()))
+    try:
+        return np.array([[_complex(found, "z", column, row) for column in ports] for row in ports])
+    except KeyError as missing:
+        raise TuningError(f"fm_rest gave no {missing}") from None
+
+
+# STAND-IN AND NOISE
+
+def standin_lines(model):
+    """G elements and transcapacitances inside frolc_core_fm that give the stand-in's admittance at OFFSET."""
+    names = list(model.ports)
+    local = {port: model.ports[port] for port in names if port != "tank"}
+    lines = ["* stand-in for MN and MP at the offset", "etank_ tank_ tankhalf_ tp 0 0.5", "etankhalf_ tankhalf_ 0 tn 0 0.5"]
+    control = {port: ("tank_" if port == "tank" else local[port]) for port in names}
+    targets = {port: (list(noise.TANK) if port == "tank" else [local[port]]) for port in names}
+    for column, port in enumerate(names):
+        lines += [f"ecopy_{column} copy_{column} 0 {control[port]} 0 1", f"cdot_{column} copy_{column} dot_{column} 1p",
+                  f"vdot_{column} dot_{column} 0 dc 0"]
+    for row, port in enumerate(names):
+        for column in range(len(names)):
+            value = model.standin[row, column]
+            share = 1.0 / len(targets[port])
+            for index, target in enumerate(targets[port]):
+                lines.append(f"gs_{row}_{column}_{index} {target} 0 {control[names[column]]} 0 {share * value.real:.6e}")
+                lines.append(f"fs_{row}_{column}_{index} {target} 0 vdot_{column} "
+                             f"{share * value.imag / (OMEGA * 1e-12):.6e}")
+    return lines
+
+
+def core_noise_lines(sources, kelvin):
+    """Noise current sources between drain and source of the removed devices, each from a
+    resistor whose thermal current has the density asked for, mirrored by an F element."""
+    lines = []
+    for index, (label, (plus, minus, density)) in enumerate(sources.items()):
+        if not density > 0:
+            raise TuningError(f"the baseband density of {label} is not positive")
+        resistance = 4 * 1.380649e-23 * kelvin / density
+        lines += [f"rbase_{label} base_{index} 0 {resistance:.6e}", f"vbase_{index} base_{index} 0 dc 0",
+                  f"fbase_{index} {plus} {minus} vbase_{index} 1"]
+    return lines
+
+
+def frequency_expression(model):
+    terms = []
+    for node, k in model.sensitivities.items():
+        if node == "tank":
+            terms.append(f"({k:.6e})*(v(tp)+v(tn))/2")
+        elif node == "gate":
+            terms.append(f"({k:.6e})*(v({GATES[0]})+v({GATES[1]}))/2")
+        elif node == "vt":
+            terms.append(f"({k:.6e})*v({HOLDS['vt']})")
+        else:
+            terms.append(f"({k:.6e})*v({probe(node, model.ports)})")
+    return "+".join(terms)
+
+
+def node_expression(node, model):
+    if node == "tank":
+        return "(v(tp)+v(tn))/2"
+    if node == "gate":
+        return f"(v({GATES[0]})+v({GATES[1]}))/2"
+    if node == "vt":
+        return f"v({HOLDS['vt']})"
+    return f"v({probe(node, model.ports)})"
+
+
+def noise_deck(corner, model, core_noise=None):
+    """The FM model's deck: every block at its DC point with the stand-in, the frequency
+    deviation as a node, one noise run on it with every source's share, one on each
+    frequency node, and the transfers of a current into each injection node."""
+    extra = standin_lines(model)
+    if core_noise:
+        extra += core_noise_lines(core_noise, corner.temp + 273.15)
+    held = {"vbn": HOLDS["vbn"], "vbp": HOLDS["vbp"], "tank": "tp"}
+    held.update({port: probe(port, model.ports) for port in model.ports if port != "tank"})
+    outputs = {"deviation": f"vol='{frequency_expression(model)}'"}
+    outputs.update({f"node_{node}": f"vol='{node_expression(node, model)}'" for node in model.sensitivities})
+    lines = [f"e{name} {name} 0 {expression}" for name, expression in outputs.items()]
+    sources = {}
+    for key in INJECTIONS:
+        target = {"vbn": HOLDS["vbn"], "vbp": HOLDS["vbp"], "vt": HOLDS["vt"]}.get(key, key)
+        current = injection(f"t{key}", target, 0.0)
+        lines += current
+        sources[key] = [line.split()[0] for line in current]
+    control = ["set num_threads=1", "op", f"noise v(deviation) vtune lin 1 {OFFSET:.6g} {OFFSET:.6g} 1",
+               "setplot noise1", "let d = onoise_spectrum", 'echo "fig deviation = $&d"', "print all",
+               "echo contributions end", "destroy noise1"]
+    for node in model.sensitivities:
+        control += [f"noise v(node_{node}) vtune lin 1 {OFFSET:.6g} {OFFSET:.6g}", "setplot noise1",
+                    "let d = onoise_spectrum", f'echo "fig density_{node} = $&d"', "destroy noise1"]
+    control.append("alter @vtune[acmag] = 0")
+    control += _ac_lines(sources, {"frequency": "v(deviation)", "tank": "v(node_tank)"}, "t")
+    body = (vco_text() + core_text(corner, extra) + fixture(model.code, f"dc {model.vtune} ac 1")
+            + "\n".join(dc_holds(model.averages, held)) + "\n" + "\n".join(lines) + "\n.control\n"
+            + "\n".join(control) + "\n.endc\n")
+    return spice.deck("frolc fm_noise", corner, body, levels=())
+
+
+CONTRIBUTION = re.compile(r"^onoise[._](\S+?)\s*=\s*(\S+)\s*$")
+# a device's share is printed whole and again by its parts
+PART = re.compile(r"[._](thermal|1overf|id|rd|rs|rg|rbps|rbpd|rbpb|rbsb|rbdb|igs|igd|igb|corl)$")
+
+
+def contributions(log_text):
+    """Each noise source's output density from the log's print of the noise plot, by device."""
+    head, marker, _ = log_text.partition("contributions end")
+    if not marker:
+        raise TuningError("the noise run printed no contributions")
+    found = {}
+    for line in head.splitlines():
+        match = CONTRIBUTION.match(line.strip())
+        if not match or match.group(1) == "spectrum":
+            continue
+        name, value = match.groups()
+        if PART.search(name):
+            continue
+        found[name] = float(value)
+    if not found:
+        raise TuningError("the noise run printed no contributions")
+    return found
+
+
+def _elements(text, cell):
+    """(name, nodes, model) of each kit device in one subckt of text."""
+    match = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        return []
+    found = []
+    for line in match.group(0).splitlines()[1:-1]:
+        fields = line.lower().split()
+        index = next((i for i, f in enumerate(fields) if f.startswith("sky130_fd_pr__")), None)
+        if fields and fields[0].startswith("x") and index:
+            found.append((fields[0], fields[1:index], re.sub(r"_\d+p\d+$", "", fields[index])))
+    return found
+
+
+def _key(nodes, model, ends=None):
+    if "res_" in model:
+        return model, frozenset(ends if ends is not None else nodes[:2])
+    if "fet" not in model or len(nodes) < 3:
+        return model, frozenset(nodes)
+    return model, nodes[1], frozenset((nodes[0], nodes[2]))
+
+
+def source_names(corner):
+    """Readable names of the noise sources: each device of a block, as the netlist names
+    it, mapped to its instance in the block's hand-written subcircuit. An extracted resistor
+    is a chain of segments, which all take the name of the resistor between its ends."""
+    vco = (spice.ROOT / "spice" / "frolc_vco.spice").read_text().lower()
+    instances = dict(re.findall(r"^(x\w+)\s.*\s(frolc_\w+)\s*$", vco, re.MULTILINE))
+    netlist = corner.netlist.read_text(errors="replace").lower()
+    names = {}
+    for instance, cell in instances.items():
+        block = BLOCKS.get(instance, instance)
+        path = spice.ROOT / "spice" / f"{cell}.spice"
+        schematic = _elements(path.read_text().lower(), cell) if path.exists() else []
+        known = {node for _, nodes, _ in schematic for node in nodes}
+        wanted = {}
+        for name, nodes, model in schematic:
+            wanted.setdefault(_key(nodes, model), []).append(name)
+        devices = _elements(netlist, cell)
+        # resistor segments joined at nodes that the schematic does not name
+        parent = {}
+
+        def root(node):
+            while parent.get(node, node) != node:
+                node = parent[node]
+            return node
+
+        for _, nodes, model in devices:
+            inner = [node for node in nodes[:2] if node not in known]
+            if "res_" in model and len(inner) == 2:
+                parent[root(inner[1])] = root(inner[0])
+        chains = {}
+        for name, nodes, model in devices:
+            if "res_" in model:
+                for node in nodes[:2]:
+                    if node not in known:
+                        chains.setdefault(root(node), set()).update(n for n in nodes[:2])
+        for name, nodes, model in devices:
+            ends = None
+            if "res_" in model:
+                inner = [node for node in nodes[:2] if node not in known]
+                if inner:
+                    ends = {node for node in chains[root(inner[0])] if node in known}
+            match = wanted.get(_key(nodes, model, ends))
+            names[f"xv.{instance}.{name}"] = f"{block}.{'/'.join(match) if match else name}"
+    return names
+
+
+def source_label(name, names):
+    """Block and device of one contribution, from its instance path."""
+    parts = name.split(".")
+    path = ".".join(parts[1:4]) if len(parts) > 3 and parts[1] == "xv" else None
+    if path in names:
+        return names[path]
+    if path:
+        return f"{BLOCKS.get(parts[2], parts[2])}.{parts[3]}"
+    return name
+
+
+def fm_noise(corner, model, core_noise=None):
+    """Run the FM model's deck; returns the deviation density, the node densities, the
+    transfers and the sources' densities grouped by block and device."""
+    text = noise_deck(corner, model, core_noise)
+    names = ["deviation", *(f"density_{node}" for node in model.sensitivities)]
+    names += [f"t_{key}_{label}_{part}" for key in INJECTIONS for label in ("frequency", "tank") for part in ("re", "im")]
+    found = spice.run(corner, "fm_noise", text, names)
+    log = (corner.folder / "fm_noise.log").read_text(errors="replace")
+    grouped, names = {}, source_names(corner)
+    for name, density in contributions(log).items():
+        label = source_label(name, names)
+        grouped[label] = grouped.get(label, 0.0) + density ** 2
+    total = sum(grouped.values())
+    if not math.isclose(total, found["deviation"] ** 2, rel_tol=0.02):
+        raise TuningError(f"the sources add up to {math.sqrt(total):.4g} Hz/rtHz, the run says {found['deviation']:.4g}")
+    transfers = {key: {label: _complex(found, "t", key, label) for label in ("frequency", "tank")}
+                 for key in INJECTIONS}
+    return {"deviation": found["deviation"], "densities": {node: found[f"density_{node}"] for node in model.sensitivities},
+            "transfers": transfers, "sources": {label: math.sqrt(value) for label, value in grouped.items()}}
+
+
+def fm_terms(corner, code, vtune, state=None, core_noise=None, jobs=1):
+    """The FM model and its noise at one corner. Returns the terms of each frequency node
+    taken alone and of all together ("all"), the model and the noise run's results."""
+    model = characterise(corner, code, vtune, state, jobs)
+    result = fm_noise(corner, model, core_noise)
     terms = {}
-    for name, k, size in zip(names, sensitivities, steps):
-        density = noise_run(corner, code, vtune, averages, OUTPUTS[name], f"noise_{name}")
-        terms[name] = {"k_hz_per_v": k, "step_v": size, "density": density,
+    for node, k in model.sensitivities.items():
+        density = result["densities"][node]
+        terms[node] = {"k_hz_per_v": k, "step_v": model.steps[node], "density": density,
                        "dbc": phase.fm_term_dbc(k, density, OFFSET)}
-    weighted = "+".join(f"({k:.6g})*{OUTPUTS[name]}" for name, k in zip(names, sensitivities))
-    deviation = noise_run(corner, code, vtune, averages, "v(deviation)", "noise_all",
-                          f"edeviation deviation 0 vol='{weighted}'")
-    terms["all"] = {"k_hz_per_v": 1.0, "step_v": 0.0, "density": deviation,
-                    "dbc": phase.fm_term_dbc(1.0, deviation, OFFSET)}
-    return terms, averages
+    terms["all"] = {"k_hz_per_v": 1.0, "step_v": 0.0, "density": result["deviation"],
+                    "dbc": phase.fm_term_dbc(1.0, result["deviation"], OFFSET)}
+    return terms, model, result
+
+
+def baseband_sources(corner, densities, labels):
+    """The removed devices' channel noise at the offset, as the FM deck's sources: for each
+    device its tank node, its source node and the cycle mean of its white and flicker
+    density into the tank node (A^2/Hz)."""
+    sources = {}
+    for name, nodes, _, _ in noise.noisy_devices(noise.core_elements(corner)):
+        tank = [node for node in (nodes[0], nodes[2]) if node in noise.TANK]
+        other = [node for node in (nodes[0], nodes[2]) if node not in noise.TANK]
+        if len(tank) != 1 or len(other) != 1:
+            raise TuningError(f"{name} of the core has no single tank node: {nodes}")
+        entry = densities[name]
+        density = float(np.mean(entry[f"white_{tank[0]}"] + entry[f"flicker_{tank[0]}"]))
+        sources[labels[name]] = (tank[0], other[0], density)
+    return sources

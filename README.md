@@ -100,7 +100,7 @@ From signoff run signoff/frolc.toml in .ci/run on 2026-12-25 (commit eb4cb20, cl
 
 | leaf | area (um2) | matching as drawn | own row |
 |---|---|---|---|
-| frolc_core | 19990 | MN and MP interdigitated, mirrored halves about the axis | MN drive at a class-C peak |
+| frolc_core | 19990 | MN and MP as two halves mirrored about the axis, each device in its own row with its source network, coupling capacitor and gate resistor | MN drive at a class-C peak |
 | frolc_varactor | 30232 | both varactor halves interdigitated in one well on VT | tuning span at 2.45 GHz |
 | frolc_bank | 18349 | units in common-centroid order by band bit, dummies at the row ends | capacitance step of one unit |
 | frolc_nbias | 8599 | sense pair ABBA, mirrors interdigitated with their diodes | VBN drive at start-up |
