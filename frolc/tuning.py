@@ -212,6 +212,24 @@ def at_offset(time, response, tail=TAIL):
     return final + 1j * OMEGA * np.trapezoid(rest, time)
 
 
+def solve_sensitivities(moves, shifts, smallest=1e-4):
+    """Sensitivities of the frequency to n nodes from n steps, each of which moves every node.
+
+    moves[i][j] is the settled change of node j in step i and shifts[i] the change of
+    frequency, where step i is meant for node i. Returns the sensitivities (Hz/V) and
+    each step's change of its own node.
+    """
+    moves = np.asarray(moves, dtype=float)
+    shifts = np.asarray(shifts, dtype=float)
+    if moves.ndim != 2 or moves.shape[0] != moves.shape[1] or shifts.shape != (moves.shape[0],):
+        raise TuningError("the steps need one frequency change each and one change of every node")
+    levels = np.vstack([np.zeros(moves.shape[1]), np.cumsum(moves, axis=0)]).T
+    try:
+        return measure.step_sensitivities(np.concatenate(([0.0], np.cumsum(shifts))), list(levels), smallest)
+    except measure.MeasurementError as error:
+        raise TuningError(str(error)) from None
+
+
 def characterise(corner, code, vtune, state=None, jobs=1):
     """The stand-in and the sensitivities, from one reference and seven step runs restarted from state."""
     ports = core_ports(corner)
@@ -275,11 +293,9 @@ def characterise(corner, code, vtune, state=None, jobs=1):
                           + ", ".join(f"{key} {value:.1%}" for key, value in settling.items()))
 
     # SENSITIVITIES
-    moves = np.array([[settled(since, responses[step][node]) for node in frequency_nodes] for step in names])
-    shifts = np.array([settled(since, responses[step]["frequency"]) for step in names])
-    cumulative = np.vstack([np.zeros(len(names)), np.cumsum(moves, axis=0)]).T
-    sensitivities, sizes = measure.step_sensitivities(np.concatenate(([0.0], np.cumsum(shifts))),
-                                                      list(cumulative), smallest=1e-4)
+    moves = [[settled(since, responses[step][node]) for node in frequency_nodes] for step in names]
+    shifts = [settled(since, responses[step]["frequency"]) for step in names]
+    sensitivities, sizes = solve_sensitivities(moves, shifts)
 
     # STAND-IN
     port_names = list(ports)
