@@ -63,7 +63,7 @@ def main():
     loss = tank.loss(code, vtune)
     terms["tank_loss"] = phase.tank_loss_term(h_tp, h_tn, loss, corner.temp + 273.15, OFFSET)
     # the FM nodes share noise sources, so only their joint term enters the total
-    baseband = tuning.baseband_sources(corner, densities, labels)
+    baseband = tuning.baseband_sources(corner, densities)
     fm, stand_in, fm_noise = tuning.fm_terms(corner, code, vtune, state=state, core_noise=baseband, jobs=jobs)
     terms["fm"] = phase.from_dbc(fm["all"]["dbc"])
 

@@ -37,6 +37,7 @@ GATES = ("xv.xvar.gp", "xv.xvar.gn")
 PORT_STEPS = {"gate_n": 0.5e-6, "gate_p": 1e-6, "source_n": 20e-6, "source_p": -20e-6, "tank": 20e-6}
 HOLD_STEPS = {"gate": ("vgb", 0.01), "vt": ("vt", 0.01)}
 INJECTIONS = ("vbn", "vbp", "tank", "gates", "vt")
+BASEBAND = "base_"          # name of a removed device's baseband noise resistor, before the device
 BLOCKS = {"xnb": "nbias", "xpb": "pbias", "xvar": "varactor", "xcore": "core", "xcms": "cmsense",
           "xbank": "bank", "xbufp": "buffer_p", "xbufn": "buffer_n", "xdet": "detector", "xcoil": "coil"}
 
@@ -372,13 +373,14 @@ def standin_lines(model):
 
 def core_noise_lines(sources, kelvin):
     """Noise current sources between drain and source of the removed devices, each from a
-    resistor whose thermal current has the density asked for, mirrored by an F element."""
+    resistor whose thermal current has the density asked for, mirrored by an F element.
+    sources maps each device's name in the core to its two nodes and its density."""
     lines = []
-    for index, (label, (plus, minus, density)) in enumerate(sources.items()):
+    for index, (device, (plus, minus, density)) in enumerate(sources.items()):
         if not density > 0:
-            raise TuningError(f"the baseband density of {label} is not positive")
+            raise TuningError(f"the baseband density of {device} is not positive")
         resistance = 4 * 1.380649e-23 * kelvin / density
-        lines += [f"rbase_{label} base_{index} 0 {resistance:.6e}", f"vbase_{index} base_{index} 0 dc 0",
+        lines += [f"r{BASEBAND}{device} base_{index} 0 {resistance:.6e}", f"vbase_{index} base_{index} 0 dc 0",
                   f"fbase_{index} {plus} {minus} vbase_{index} 1"]
     return lines
 
@@ -532,8 +534,11 @@ def source_names(corner):
 
 
 def source_label(name, names):
-    """Block and device of one contribution, from its instance path."""
+    """Block and device of one contribution, from its instance path. The baseband source
+    of a removed core device takes that device's name."""
     parts = name.split(".")
+    if len(parts) > 3 and parts[3].startswith("r" + BASEBAND):
+        parts[3] = parts[3][len("r" + BASEBAND):]
     path = ".".join(parts[1:4]) if len(parts) > 3 and parts[1] == "xv" else None
     if path in names:
         return names[path]
@@ -578,7 +583,7 @@ def fm_terms(corner, code, vtune, state=None, core_noise=None, jobs=1):
     return terms, model, result
 
 
-def baseband_sources(corner, densities, labels):
+def baseband_sources(corner, densities):
     """The removed devices' channel noise at the offset, as the FM deck's sources: for each
     device its tank node, its source node and the cycle mean of its white and flicker
     density into the tank node (A^2/Hz)."""
@@ -590,5 +595,5 @@ def baseband_sources(corner, densities, labels):
             raise TuningError(f"{name} of the core has no single tank node: {nodes}")
         entry = densities[name]
         density = float(np.mean(entry[f"white_{tank[0]}"] + entry[f"flicker_{tank[0]}"]))
-        sources[labels[name]] = (tank[0], other[0], density)
+        sources[name.lower()] = (tank[0], other[0], density)
     return sources

@@ -166,6 +166,7 @@ def test_source_names_follow_the_hand_written_subcircuits():
     assert tuning.source_label("r.xv.xcms.x2.x0.rbody", names) == "cmsense.xrp"
     assert tuning.source_label("m.xv.xnb.x14.msky130_fd_pr__nfet_01v8", names) == "nbias.x14"
     assert tuning.source_label("rtune", names) == "rtune"
+    assert tuning.source_label("r.xv.xcore.rbase_x2", names) == "core.xmn"
 
 
 # STAND-IN AND BASEBAND SOURCES IN NGSPICE
@@ -223,7 +224,7 @@ def test_standin_makes_no_noise(tmp_path):
 
 def test_baseband_source_has_its_density(tmp_path):
     density = 4e-22
-    lines = tuning.core_noise_lines({"core_nmos": ("a", "0", density)}, 300.15) + [
+    lines = tuning.core_noise_lines({"x2": ("a", "0", density)}, 300.15) + [
         "ra a 0 1k", "iin 0 a dc 0 ac 1"]
     control = ["op", f"noise v(a) iin lin 1 {tuning.OFFSET} {tuning.OFFSET}", "setplot noise1",
                "let d = onoise_spectrum", 'echo "fig d = $&d"']
@@ -231,4 +232,4 @@ def test_baseband_source_has_its_density(tmp_path):
     expected = density * 1e6 + 4 * 1.380649e-23 * 300.15 * 1e3
     assert found["d"] ** 2 == pytest.approx(expected, rel=1e-3, abs=0)
     with pytest.raises(tuning.TuningError):
-        tuning.core_noise_lines({"core_nmos": ("a", "0", 0.0)}, 300.15)
+        tuning.core_noise_lines({"x2": ("a", "0", 0.0)}, 300.15)
