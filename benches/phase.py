@@ -116,7 +116,8 @@ def main():
     deviation = fm_noise["deviation"] ** 2
     ranked = sorted(fm_noise["sources"].items(), key=lambda item: -item[1])
     for rank, (label, density) in enumerate(ranked[:5], 1):
-        print(f"fm_source_{rank}_{label.replace('.', '_')}_pct = {100 * density ** 2 / deviation:.2f}")
+        key = label.replace(".", "__").replace("/", "_or_")
+        print(f"fm_source_{rank}_{key}_pct = {100 * density ** 2 / deviation:.2f}")
     for name, value in sorted(terms.items(), key=lambda item: -item[1]):
         print(f"term_{name}_dbc = {phase.dbc(value):.2f}")
         print(f"share_{name}_pct = {100 * value / total:.2f}")

@@ -544,7 +544,7 @@ def source_label(name, names):
         return names[path]
     if path:
         return f"{BLOCKS.get(parts[2], parts[2])}.{parts[3]}"
-    return name
+    return f"bench.{name}"
 
 
 def fm_noise(corner, model, core_noise=None):

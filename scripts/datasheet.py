@@ -10,6 +10,7 @@ markers of doc/datasheet.md.
 """
 
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -77,8 +78,10 @@ def band_section(band):
 def phase_section(phase):
     lines = ["### Phase noise", "",
              "Estimate at 1 MHz from the carrier at 2.44 GHz (model: ISF from charge injection and device noise "
-             "from .noise at 32 points of the cycle on the extracted core, FM terms from steps and .noise at the "
-             "operating point). The figure of merit takes the core's own supply power.", "",
+             "from .noise at 32 points of the cycle on the extracted core; the FM term from one noise run of the "
+             "frequency deviation, with the core as a stand-in taken from current steps in steady oscillation "
+             "and every other block at its operating point). The figure of merit takes the core's own supply "
+             "power.", "",
              "| corner | code | VTUNE (V) | L(1 MHz) (dBc/Hz) | FoM (dBc/Hz) | core power (mW) | largest term |",
              "|---|---|---|---|---|---|---|"]
     for c in CORNERS:
@@ -101,7 +104,28 @@ def phase_section(phase):
             run = phase[c]
             cells.append(f"{need(run, f'term_{term}_dbc', c):.1f} ({need(run, f'share_{term}_pct', c):.0f}%)")
         lines.append(f"| {term.replace('_', ' ')} | " + " | ".join(cells) + " |")
+    lines += ["", "The five largest noise sources of the FM term, as block and device of the hand-written "
+              "subcircuits (an extracted resistor is the sum of its segments; the core's MN and MP are their "
+              "channel noise at the offset), with their share of the FM term:", "",
+              "| rank | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    ranked = {c: fm_sources(phase[c], c) for c in CORNERS}
+    for rank in range(5):
+        lines.append(f"| {rank + 1} | " + " | ".join(f"{ranked[c][rank][0]} ({ranked[c][rank][1]:.0f}%)"
+                                                     for c in CORNERS) + " |")
     return lines
+
+
+def fm_sources(run, corner):
+    """The phase bench's five largest FM sources, as (block.device, share) in rank order."""
+    found = {}
+    for key, value in run.items():
+        match = re.fullmatch(r"fm_source_(\d)_(\w+?)__(\w+)_pct", key)
+        if match:
+            device = match.group(3).replace("_or_", "/")
+            found[int(match.group(1))] = (f"{match.group(2)}.{device}", value)
+    if sorted(found) != [1, 2, 3, 4, 5]:
+        sys.exit(f"phase at {corner} did not print its five largest FM sources")
+    return [found[rank] for rank in range(1, 6)]
 
 
 def supply_section(supply, whole):
@@ -169,15 +193,18 @@ def tester_section(band):
 
 
 def readme_phase(phase, label):
-    """The README's short table: the estimate at each corner and its three largest terms."""
+    """The README's short table: the estimate at each corner, its three largest terms and the
+    three largest sources of its FM term."""
     lines = [f"From {label}; model estimates on the extracted core, fm being the joint term of the FM nodes.", "",
-             "| corner | L(1 MHz) (dBc/Hz) | FoM (dBc/Hz) | largest terms (share) |", "|---|---|---|---|"]
+             "| corner | L(1 MHz) (dBc/Hz) | FoM (dBc/Hz) | largest terms (share) | largest FM sources (share of fm) |",
+             "|---|---|---|---|---|"]
     for c in CORNERS:
         run = phase[c]
         shares = sorted(((value, key[len("share_"):-len("_pct")]) for key, value in run.items()
                          if key.startswith("share_") and key.endswith("_pct")), reverse=True)
         top = ", ".join(f"{name.replace('_', ' ')} {value:.0f}%" for value, name in shares[:3])
-        lines.append(f"| {c} | {need(run, 'pn_1mhz_dbc', c):.1f} | {need(run, 'fom_dbc', c):.1f} | {top} |")
+        sources = ", ".join(f"{name} {value:.0f}%" for name, value in fm_sources(run, c)[:3])
+        lines.append(f"| {c} | {need(run, 'pn_1mhz_dbc', c):.1f} | {need(run, 'fom_dbc', c):.1f} | {top} | {sources} |")
     return lines
 
 

@@ -165,7 +165,7 @@ def test_source_names_follow_the_hand_written_subcircuits():
     assert names["xv.xcore.x11"] == "core.x11"
     assert tuning.source_label("r.xv.xcms.x2.x0.rbody", names) == "cmsense.xrp"
     assert tuning.source_label("m.xv.xnb.x14.msky130_fd_pr__nfet_01v8", names) == "nbias.x14"
-    assert tuning.source_label("rtune", names) == "rtune"
+    assert tuning.source_label("rtune", names) == "bench.rtune"
     assert tuning.source_label("r.xv.xcore.rbase_x2", names) == "core.xmn"
 
 
