@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
 DRAWN := frolc_core frolc_varactor frolc_bank frolc_nbias frolc_pbias
 
-.PHONY: all setup logic flow layout extract picture test whole signoff sweep-bands sweep-trip clean
+.PHONY: all setup logic flow layout extract picture test whole signoff sweep-bands sweep-trip tones clean
 
 all: logic
 
@@ -60,6 +60,11 @@ sweep-bands:
 
 sweep-trip:
 	signoff sim sweeps/frolc_sweeps.toml trip --corner $(CORNERS) -j 4
+
+# 1 MHz tone injections into the oscillating VCO, three ngspice runs at a time per corner
+tones: export FROLC_JOBS := 3
+tones:
+	signoff sim sweeps/frolc_sweeps.toml tones --corner tt,ss_hot -j 2
 
 clean:
 	rm -rf build

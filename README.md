@@ -81,7 +81,7 @@ with estimated wire loads.
 
 The frequency model (`frolc/model.py`) solves the tank's equations: the coil with its series resistance, so that the tank resonates where its admittance is real, and the admittance of every block on the tank from drive runs at the oscillation amplitude. One run drives all of `frolc_vco` except the coil with a floating sine across TP and TN, so that the common-mode loop keeps its own level, and reads each block's current; the varactor and the bank get their own runs at every VTUNE point and code. The amplitude and the bias levels come from one oscillator run at code 3, whose frequency the model does not use, and the core's harmonic currents add Groszkowski's shift. The model picks the band code at each corner and predicts VTUNE for 2.44 GHz.
 
-The phase noise at 1 MHz is an estimate by Hajimiri's impulse-sensitivity method (`benches/phase.py`). The ISF of TP and TN comes from charge injections into the oscillating extracted core at 32 points of the cycle (`frolc/isf.py`): each run restarts from one saved steady state on the reference's own time grid, the phase is read 15 ns later, and a double charge must give twice the shift. The device terms take the differential part of each node's ISF, since the common half of a single-ended charge moves the tank common mode, which the FM term carries. The core's device noise comes from .noise at the same 32 points with every terminal of each transistor held at its value there and its gate kept on its own coupling and bias network (`frolc/noise.py`); white noise is read at the carrier and flicker at the offset, upconverted through the ISF's DC term. The tank's loss (coil and extracted tank devices) adds white noise across the tank. The FM nodes (VT, the varactor gates, the core's gate biases and the tank common mode) get their sensitivities from steps in steady oscillation and one joint noise run of the frequency deviation at the operating point (`frolc/tuning.py`), because they share noise sources.
+The phase noise at 1 MHz is an estimate by Hajimiri's impulse-sensitivity method (`benches/phase.py`). The ISF of TP and TN comes from charge injections into the oscillating extracted core at 32 points of the cycle (`frolc/isf.py`): each run restarts from one saved steady state on the reference's own time grid, the phase is read 15 ns later, and a double charge must give twice the shift. The device terms take the differential part of each node's ISF, since the common half of a single-ended charge moves the tank common mode, which the FM term carries. The core's device noise comes from .noise at the same 32 points with every terminal of each transistor held at its value there and its gate kept on its own coupling and bias network (`frolc/noise.py`); white noise is read at the carrier and flicker at the offset, upconverted through the ISF's DC term. The tank's loss (coil and extracted tank devices) adds white noise across the tank. The FM term (`frolc/tuning.py`) carries every node that moves the frequency at the offset: VT, the varactor gates, the core's gates and sources and the tank common mode. In steady oscillation MN and MP conduct only near the peaks, so the FM model does not take them from a DC operating point. It puts a stand-in in their place, their admittance at 1 MHz between the core gates, the core sources and the tank common mode. The stand-in comes from current steps into those nodes of the oscillating VCO, restarted from the ISF's steady state with VBN, VBP, the varactor references and the tank common mode held, less the admittance of everything else at its DC point. The same steps, with steps of the varactor gate reference and of VT, give the frequency's sensitivity to each node, solved together from the settled responses. One noise run of the frequency deviation then has every other block at its operating point, with the stand-in and the channel noise of MN and MP at the offset in place, and gives the FM term with every source's share of it. `make tones` checks the model against 1 MHz tones injected into the steady oscillation at tt and ss_hot (`doc/tones.md`).
 
 <!-- phase terms: begin -->
 From signoff run signoff/frolc.toml in .ci/run on 2026-12-25 (commit eb4cb20, clean clone, empty HOME, 56.5 min on 8 cores); model estimates on the extracted core, fm being the joint term of the FM nodes.
