@@ -49,9 +49,9 @@ another run.
      - Varactor gates on the tank make the tank common mode an FM input with the full Kvco.
      - high
      - MIM-coupled varactor gates fed through 3.9 kohm from a 51 pF reference; one joint FM term
-       for VT, the gate common mode, the core's gate biases and the tank common mode in the
+       for VT, the gate common mode, the core's gates and sources and the tank common mode in the
        phase model, since they share noise sources.
-     - ``phase`` bench, ``tuning`` bench
+     - ``phase`` bench
      - open; the phase estimate misses -108 dBc/Hz at tt, ss_hot and ss_cold (-106.5, -104.4 and -104.2 dBc/Hz, and -108.4 at ff_cold, the FM
        term 89 to 96% of it, the CI run of eb4cb20), listed in ``signoff/pending``
    * - DR5
@@ -155,13 +155,13 @@ their oscillating averages.
      - high
      - 3.9 kohm gate feeds from a 51 pF gate-oxide reference, a quieter kick device and error
        pair (4.1% of tank loading). The earlier tries are recorded with the design failures.
-     - ``tuning`` bench, project row ``tuning_gate`` at every corner
+     - FM model of the ``phase`` bench, project row ``tuning_gate`` at every corner
      - open; -113.4 dBc/Hz at ss_cold, -114.1 at tt, -114.0 at ss_hot and -118.8 at ff_cold (the CI run of eb4cb20), listed in ``signoff/pending``
    * - DR14
      - 20 kohm in series with VTUNE gives 18 to 23 nV/rtHz on VT, about -108 dBc/Hz at ss_hot.
      - high
      - About 100 ohm with 20 pF on VT, the same second-harmonic isolation at the pin.
-     - ``tuning`` bench, project row ``tuning_vt``
+     - FM model of the ``phase`` bench, project row ``tuning_vt``
      - fixed; -120.7 dBc/Hz at tt and -124.5 dBc/Hz at best (the CI run of 77b3c69)
    * - DR15
      - The code nearest 2.44 GHz at 0.9 V kept 9.7 MHz above 2483.5 MHz at ss_cold.
@@ -212,3 +212,55 @@ their oscillating averages.
        route lengths.
      - ``band`` bench on the extracted leaves
      - fixed; the picked code covers the band with 34.2 MHz or more at every corner, model error at most 0.41% (the CI run of 77b3c69)
+
+Review of the drawn core and the phase-noise model
+--------------------------------------------------
+
+The landed core and phase model (commit b7f8369) were read again, and 1 MHz tones were
+injected into the steady oscillation of the extracted core at tt and ss_hot and compared with
+the phase bench's held noise deck run as ``ac`` with the same currents. Three more cases came
+out (DR22 to DR24). DR24 asks for a circuit change and stays open until that change is made.
+The states name the runs they come from, each on the extracted leaves of the core, and every
+noise or FM figure is an estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 18 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering run
+     - state
+   * - DR22
+     - The FM term, 89 to 96% of the estimate, took its transfers from .noise at a DC point with
+       the bias nodes held, where MN and MP sit in saturation at a fraction of their class-C
+       current. A tone at tt read the tank common mode per VBN current at 0.40 kohm against
+       2.25 kohm in that deck, so the breakdown of the term could not guide the circuit work.
+     - high
+     - MN and MP replaced in the FM deck by a stand-in from current steps into the oscillating
+       VCO (their admittance at 1 MHz between the core gates, sources and tank common mode),
+       every other block at its operating point; the phase bench prints the five largest sources.
+     - ``make tones`` at tt and ss_hot against the FM model (``doc/tones.md``); ``phase`` bench
+     - STATE_DR22
+   * - DR23
+     - The VBN and VBP steps of the tuning bench were read 5 to 25 ns after each edge, while the
+       core gates follow them 6 to 8 ns behind.
+     - medium
+     - The core gates, the core sources, the tank, the varactor reference and VT are stepped
+       themselves, each in its own run from one steady state with a reference run on the same
+       time grid, and read over the last 15 ns of 80 ns. Each run fails when the reference
+       drifts by more than 20% of the step or the step still moves by more than 5% at the end.
+     - ``phase`` bench, ``tests/test_tuning.py``
+     - STATE_DR23
+   * - DR24
+     - Even with the right transfers the estimate misses -108 dBc/Hz at the slow corners. The
+       tank common mode follows VBP about one to one at 1 MHz, Kvco at the operating point is
+       309 to 345 MHz/V against a band mean of 171 to 197, and the varactor gate reference, 2/3
+       of VDD, gives -197 MHz/V of supply pushing.
+     - high
+     - Quiet VBP and VBN at 1 MHz, a varactor bias that is not a fraction of VDD, and the ss_hot
+       NMOS flicker term next. Not made yet.
+     - ``phase_noise`` at every corner
+     - STATE_DR24
