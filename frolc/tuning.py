@@ -51,13 +51,16 @@ class FmModel:
     """The stand-in and the sensitivities at one corner, code and tune.
 
     ports maps each stand-in port to its node in the core (the tank port is both
-    tank nodes), standin is its admittance matrix at OFFSET in port order, and
-    sensitivities maps each frequency node to Hz/V.
+    tank nodes), and nodes each port and each control (the varactor's gate common
+    mode and VT) to its nodes in the oscillator bench. standin is the admittance at
+    OFFSET, a row for the current into each port and a column for each port and then
+    each control, and sensitivities maps each frequency node to Hz/V.
     """
 
     code: int
     vtune: float
     ports: dict
+    nodes: dict
     standin: np.ndarray
     sensitivities: dict
     steps: dict
@@ -125,9 +128,9 @@ def fixture(code, vtune, level="frolc_vco_fm"):
     return "\n".join(line[:-len("frolc_vco")] + level if line.startswith("xv ") else line for line in lines) + "\n"
 
 
-def holds(averages, tank=True):
+def holds(averages, tank=True, ac=False):
     """Sources that hold the bias nodes of the step runs, and the tank common mode through chokes."""
-    lines = [f"vhold_{key} {node} 0 dc {averages[key]:.6f}" for key, node in HOLDS.items()]
+    lines = [f"vhold_{key} {node} 0 dc {averages[key]:.6f}" + (" ac 0" if ac else "") for key, node in HOLDS.items()]
     if tank:
         inductance, resistance = TANK_CHOKE
         for pin in noise.TANK:
@@ -299,12 +302,20 @@ def characterise(corner, code, vtune, state=None, jobs=1):
     sensitivities, sizes = solve_sensitivities(moves, shifts)
 
     # STAND-IN
+    # The varactor's voltages move the swing, and with it the core's currents, so the
+    # stand-in also has a column for each of them, from the steps of the held references.
     port_names = list(ports)
+    controls = list(HOLD_STEPS)
     measured = np.array([[at_offset(since, responses[step][node]) / PORT_STEPS[step] for step in port_names]
                          for node in port_names])
-    rest = rest_impedance(corner, code, vtune, ports, levels)
+    rest, through = rest_impedance(corner, code, vtune, ports, levels)
+    moved = np.array([[at_offset(since, responses[step][node]) for step in controls] for node in port_names])
+    driven = np.array([[at_offset(since, responses[step][node]) for step in controls] for node in controls])
+    held = np.array([[HOLD_STEPS[step][1] if HOLD_STEPS[step][0] == HOLD_STEPS[key][0] else 0.0 for step in controls]
+                     for key in controls])
     standin = np.linalg.inv(measured) - np.linalg.inv(rest)
-    return FmModel(code=code, vtune=vtune, ports=ports, standin=standin,
+    crossed = -(np.linalg.inv(measured) @ moved - np.linalg.inv(rest) @ through @ held) @ np.linalg.inv(driven)
+    return FmModel(code=code, vtune=vtune, ports=ports, nodes=nodes, standin=np.hstack([standin, crossed]),
                    sensitivities=dict(zip(frequency_nodes, sensitivities)),
                    steps=dict(zip(frequency_nodes, sizes)), averages=levels, drift=drift, settling=settling,
                    carrier=carrier)
@@ -329,7 +340,9 @@ def _complex(found, prefix, key, label):
 
 
 def rest_impedance(corner, code, vtune, ports, levels):
-    """Impedance matrix at OFFSET of everything but MN and MP at the DC point, held as in the step runs."""
+    """Everything but MN and MP at the DC point, held as in the step runs: its impedance
+    matrix at OFFSET between the stand-in's ports, and the port voltages per volt on the
+    held references that the controls are stepped by."""
     held = {port: probe(port, ports) for port in ports if port != "tank"}
     sources, lines = {}, []
     for port in ports:
@@ -337,37 +350,41 @@ def rest_impedance(corner, code, vtune, ports, levels):
         current = injection(f"z{port}", target, 0.0)
         lines += current
         sources[port] = [line.split()[0] for line in current]
+    references = {HOLD_STEPS[key][0] for key in HOLD_STEPS}
+    sources.update({hold: [f"vhold_{hold}"] for hold in sorted(references)})
     outputs = {port: ("(v(tp)+v(tn))/2" if port == "tank" else f"v({probe(port, ports)})") for port in ports}
-    body = (vco_text() + core_text(corner) + fixture(code, vtune) + "\n".join(holds(levels)) + "\n"
+    body = (vco_text() + core_text(corner) + fixture(code, vtune) + "\n".join(holds(levels, ac=True)) + "\n"
             + "\n".join(dc_holds(levels, held)) + "\n" + "\n".join(lines) + "\n.control\nset num_threads=1\nop\n"
             + "\n".join(_ac_lines(sources, outputs, "z")) + "\n.endc\n")
     found = spice.run(corner, "fm_rest", spice.deck("frolc fm_rest", corner, body, levels=()))
     try:
-        return np.array([[_complex(found, "z", column, row) for column in ports] for row in ports])
+        impedance = np.array([[_complex(found, "z", column, row) for column in ports] for row in ports])
+        through = np.array([[_complex(found, "z", HOLD_STEPS[key][0], row) for key in HOLD_STEPS] for row in ports])
     except KeyError as missing:
         raise TuningError(f"fm_rest gave no {missing}") from None
+    return impedance, through
 
 
 # STAND-IN AND NOISE
 
 def standin_lines(model):
-    """G elements and transcapacitances inside frolc_core_fm that give the stand-in's admittance at OFFSET."""
-    names = list(model.ports)
-    local = {port: model.ports[port] for port in names if port != "tank"}
-    lines = ["* stand-in for MN and MP at the offset", "etank_ tank_ tankhalf_ tp 0 0.5", "etankhalf_ tankhalf_ 0 tn 0 0.5"]
-    control = {port: ("tank_" if port == "tank" else local[port]) for port in names}
-    targets = {port: (list(noise.TANK) if port == "tank" else [local[port]]) for port in names}
-    for column, port in enumerate(names):
-        lines += [f"ecopy_{column} copy_{column} 0 {control[port]} 0 1", f"cdot_{column} copy_{column} dot_{column} 1p",
-                  f"vdot_{column} dot_{column} 0 dc 0"]
-    for row, port in enumerate(names):
-        for column in range(len(names)):
-            value = model.standin[row, column]
-            share = 1.0 / len(targets[port])
-            for index, target in enumerate(targets[port]):
-                lines.append(f"gs_{row}_{column}_{index} {target} 0 {control[names[column]]} 0 {share * value.real:.6e}")
-                lines.append(f"fs_{row}_{column}_{index} {target} 0 vdot_{column} "
-                             f"{share * value.imag / (OMEGA * 1e-12):.6e}")
+    """G elements and transcapacitances at the bench's level that give the stand-in's
+    admittance at OFFSET: a copy of each column's voltage drives a 1 pF capacitor, whose
+    current F elements scale into the rows."""
+    names = list(model.nodes)
+    rows, columns = names[:model.standin.shape[0]], names[:model.standin.shape[1]]
+    lines = ["* stand-in for MN and MP at the offset"]
+    for column, name in enumerate(columns):
+        voltage = "+".join(f"v({node})" for node in model.nodes[name])
+        lines += [f"ecopy_{column} copy_{column} 0 vol='({voltage})/{len(model.nodes[name])}'",
+                  f"cdot_{column} copy_{column} dot_{column} 1p", f"vdot_{column} dot_{column} 0 dc 0"]
+    for row, name in enumerate(rows):
+        targets = model.nodes[name]
+        for column in range(len(columns)):
+            value = model.standin[row, column] / len(targets)
+            for index, target in enumerate(targets):
+                lines.append(f"gs_{row}_{column}_{index} {target} 0 copy_{column} 0 {value.real:.6e}")
+                lines.append(f"fs_{row}_{column}_{index} {target} 0 vdot_{column} {value.imag / (OMEGA * 1e-12):.6e}")
     return lines
 
 
@@ -415,12 +432,14 @@ def noise_deck(corner, model, core_noise=None):
     frequency node, and the transfers of a current into each injection node."""
     extra = standin_lines(model)
     if core_noise:
-        extra += core_noise_lines(core_noise, corner.temp + 273.15)
+        placed = {device: (noise.probe(plus), noise.probe(minus), density)
+                  for device, (plus, minus, density) in core_noise.items()}
+        extra += core_noise_lines(placed, corner.temp + 273.15)
     held = {"vbn": HOLDS["vbn"], "vbp": HOLDS["vbp"], "tank": "tp"}
     held.update({port: probe(port, model.ports) for port in model.ports if port != "tank"})
     outputs = {"deviation": f"vol='{frequency_expression(model)}'"}
     outputs.update({f"node_{node}": f"vol='{node_expression(node, model)}'" for node in model.sensitivities})
-    lines = [f"e{name} {name} 0 {expression}" for name, expression in outputs.items()]
+    lines = extra + [f"e{name} {name} 0 {expression}" for name, expression in outputs.items()]
     sources = {}
     for key in INJECTIONS:
         target = {"vbn": HOLDS["vbn"], "vbp": HOLDS["vbp"], "vt": HOLDS["vt"]}.get(key, key)
@@ -435,7 +454,7 @@ def noise_deck(corner, model, core_noise=None):
                     "let d = onoise_spectrum", f'echo "fig density_{node} = $&d"', "destroy noise1"]
     control.append("alter @vtune[acmag] = 0")
     control += _ac_lines(sources, {"frequency": "v(deviation)", "tank": "v(node_tank)"}, "t")
-    body = (vco_text() + core_text(corner, extra) + fixture(model.code, f"dc {model.vtune} ac 1")
+    body = (vco_text() + core_text(corner) + fixture(model.code, f"dc {model.vtune} ac 1")
             + "\n".join(dc_holds(model.averages, held)) + "\n" + "\n".join(lines) + "\n.control\n"
             + "\n".join(control) + "\n.endc\n")
     return spice.deck("frolc fm_noise", corner, body, levels=())
@@ -536,9 +555,9 @@ def source_names(corner):
 def source_label(name, names):
     """Block and device of one contribution, from its instance path. The baseband source
     of a removed core device takes that device's name."""
+    if name.startswith("r" + BASEBAND):
+        name = f"r.xv.xcore.{name[len('r' + BASEBAND):]}"
     parts = name.split(".")
-    if len(parts) > 3 and parts[3].startswith("r" + BASEBAND):
-        parts[3] = parts[3][len("r" + BASEBAND):]
     path = ".".join(parts[1:4]) if len(parts) > 3 and parts[1] == "xv" else None
     if path in names:
         return names[path]

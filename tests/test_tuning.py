@@ -166,7 +166,7 @@ def test_source_names_follow_the_hand_written_subcircuits():
     assert tuning.source_label("r.xv.xcms.x2.x0.rbody", names) == "cmsense.xrp"
     assert tuning.source_label("m.xv.xnb.x14.msky130_fd_pr__nfet_01v8", names) == "nbias.x14"
     assert tuning.source_label("rtune", names) == "bench.rtune"
-    assert tuning.source_label("r.xv.xcore.rbase_x2", names) == "core.xmn"
+    assert tuning.source_label("rbase_x2", names) == "core.xmn"
 
 
 # STAND-IN AND BASEBAND SOURCES IN NGSPICE
@@ -191,7 +191,7 @@ def ngspice(tmp_path, lines, control):
 
 
 def standin_deck(admittance=ADMITTANCE):
-    model = SimpleNamespace(ports={"gate_n": "a", "source_n": "b"}, standin=admittance)
+    model = SimpleNamespace(nodes={"gate_n": ["a"], "source_n": ["b"]}, standin=admittance)
     return tuning.standin_lines(model) + [f"r{node} {node} 0 {value:g}" for node, value in RESISTORS.items()] + [
         "rtp tp 0 100", "rtn tn 0 100", "iin 0 a dc 0 ac 1"]
 
