@@ -81,7 +81,7 @@ def run(corner, name, text, figures=(), minutes=20):
     return found
 
 
-def record(corner, name, title, netlist, nodes, stop_ns, step="4p", currents=(), levels=("frolc_vco",)):
+def record(corner, name, title, netlist, nodes, stop_ns, step="4p", currents=(), levels=("frolc_vco",), minutes=20):
     """Transient of netlist, saving the voltages of nodes and the currents of sources;
     returns time and a column each, keyed by node or source name."""
     vectors = " ".join([f"v({node})" for node in nodes] + [f"i({source})" for source in currents])
@@ -95,7 +95,7 @@ wrdata {name}.txt {vectors}
 echo "fig done = 1"
 .endc
 """
-    run(corner, name, deck(title, corner, body, levels), ["done"])
+    run(corner, name, deck(title, corner, body, levels), ["done"], minutes)
     return measure.read_columns(corner.folder / f"{name}.txt", [*nodes, *currents])
 
 
