@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
 DRAWN := frolc_core frolc_varactor frolc_bank frolc_nbias frolc_pbias
 
-.PHONY: all setup logic flow layout extract picture test whole signoff sweep-bands sweep-trip tones clean
+.PHONY: all setup logic flow layout extract picture test whole signoff sweep-bands sweep-trip tones tones-check clean
 
 all: logic
 
@@ -64,6 +64,12 @@ sweep-trip:
 # 1 MHz tone injections into the oscillating VCO, three ngspice runs at a time per corner
 tones: export FROLC_JOBS := 3
 tones:
+	signoff sim sweeps/frolc_sweeps.toml tones --corner tt,ss_hot -j 2
+
+# the FM model alone against tones recorded by make tones, whose corner folders are in TONES
+tones-check: export FROLC_TONES := $(abspath $(TONES))
+tones-check:
+	test -n "$(TONES)"
 	signoff sim sweeps/frolc_sweeps.toml tones --corner tt,ss_hot -j 2
 
 clean:

@@ -4,6 +4,7 @@ import argparse
 import cmath
 import math
 import os
+from pathlib import Path
 
 from frolc import model, spice, tones, tuning
 
@@ -20,19 +21,29 @@ def main():
 
     corner = spice.Corner()
     jobs = int(os.environ.get("FROLC_JOBS", "2"))
-    if options.code is None:
-        tank = model.TankModel(corner)
-        code, _ = tank.pick()
-        vtune = tank.tuning_voltage(code, model.CENTER)
+    # tone runs recorded by an earlier run, when only the FM model is to be checked again
+    recorded = os.environ.get("FROLC_TONES")
+    if recorded:
+        if options.code is not None:
+            parser.error("recorded tones bring their own code and tune")
+        found = tones.read_table(Path(recorded) / corner.name / "tones.csv")
+        if found.corner != corner.name:
+            parser.error(f"the tones recorded for {corner.name} were run at {found.corner}")
+        code, vtune = found.code, found.vtune
     else:
-        code, vtune = options.code, options.vtune
-
-    found = tones.measure_tones(corner, code, vtune, jobs=jobs)
-    tones.write_table(corner.folder / "tones.csv", found)
+        if options.code is None:
+            tank = model.TankModel(corner)
+            code, _ = tank.pick()
+            vtune = tank.tuning_voltage(code, model.CENTER)
+        else:
+            code, vtune = options.code, options.vtune
+        found = tones.measure_tones(corner, code, vtune, jobs=jobs)
+        tones.write_table(corner.folder / "tones.csv", found)
 
     print(f"code = {code}")
     print(f"vtune_v = {vtune:.4f}")
-    print(f"carrier_mhz = {found.carrier / 1e6:.2f}")
+    if not recorded:
+        print(f"carrier_mhz = {found.carrier / 1e6:.2f}")
     for injection, transfer in found.transfers.items():
         frequency, common, own = transfer["frequency"], transfer["tank"], transfer[injection]
         print(f"{injection}_freq_hz_per_na = {abs(frequency) * 1e-9:.3f}")

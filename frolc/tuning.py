@@ -23,8 +23,8 @@ from frolc import isf, measure, noise, phase, spice
 OFFSET = 1e6
 OMEGA = 2 * math.pi * OFFSET
 LEAD = 20e-9                # steady span before each step
-SPAN = 80e-9                # after the step
-TAIL = 15e-9                # settled span at the end
+SPAN = 160e-9               # after the step: the swing settles with about 21 ns at ss_hot
+TAIL = 20e-9                # settled span at the end
 EDGE = 0.2e-9
 DRIFT = 0.2                 # allowed drift of the reference, share of each own step
 SETTLED = 0.05              # allowed change over the tail, share of each own step
