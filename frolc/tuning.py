@@ -95,8 +95,8 @@ def probe(port, ports):
     return "tank" if port == "tank" else noise.probe(ports[port])
 
 
-def core_text(corner, extra=()):
-    """frolc_core with MN and MP taken out, as frolc_core_fm, with extra lines inside."""
+def core_text(corner):
+    """frolc_core with MN and MP taken out, as frolc_core_fm."""
     text = corner.netlist.read_text(errors="replace")
     head = re.search(rf"^\.subckt\s+{noise.CELL}\s+(.*)$", text, re.IGNORECASE | re.MULTILINE)
     if not head:
@@ -108,7 +108,7 @@ def core_text(corner, extra=()):
         if any(name == device[0] for device in devices):
             continue
         lines.append(" ".join(filter(None, [name, *nodes, model or "", *rest])))
-    return "\n".join([*lines, *extra, ".ends frolc_core_fm"]) + "\n"
+    return "\n".join([*lines, ".ends frolc_core_fm"]) + "\n"
 
 
 def vco_text():
@@ -128,14 +128,13 @@ def fixture(code, vtune, level="frolc_vco_fm"):
     return "\n".join(line[:-len("frolc_vco")] + level if line.startswith("xv ") else line for line in lines) + "\n"
 
 
-def holds(averages, tank=True, ac=False):
+def holds(averages, ac=False):
     """Sources that hold the bias nodes of the step runs, and the tank common mode through chokes."""
     lines = [f"vhold_{key} {node} 0 dc {averages[key]:.6f}" + (" ac 0" if ac else "") for key, node in HOLDS.items()]
-    if tank:
-        inductance, resistance = TANK_CHOKE
-        for pin in noise.TANK:
-            lines += [f"lcm_{pin} {pin} cm_{pin} {inductance}", f"rcm_{pin} cm_{pin} cmhold {resistance}"]
-        lines.append(f"vcmhold cmhold 0 dc {averages['tank']:.6f}")
+    inductance, resistance = TANK_CHOKE
+    for pin in noise.TANK:
+        lines += [f"lcm_{pin} {pin} cm_{pin} {inductance}", f"rcm_{pin} cm_{pin} cmhold {resistance}"]
+    lines.append(f"vcmhold cmhold 0 dc {averages['tank']:.6f}")
     return lines
 
 
@@ -202,7 +201,7 @@ def step_responses(reference, runs, nodes, at):
         run_centres, series = _series(vectors, nodes)
         responses[name] = {key: np.interp(centres[after], run_centres, value) - base[key][after]
                            for key, value in series.items()}
-    return centres[after] - at, responses, {key: value for key, value in base.items()}, centres
+    return centres[after] - at, responses, base, centres
 
 
 def settled(time, response, tail=TAIL):
