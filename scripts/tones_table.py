@@ -42,9 +42,9 @@ def main():
             cells = []
             for quantity, value, unit in (("freq", "hz_per_na", "Hz/nA"), ("cm", "ohm", "ohm")):
                 tone = (f"{need(run, f'{key}_{quantity}_{value}', corner):.4g} {unit} "
-                        f"({need(run, f'{key}_{quantity}_deg', corner):.0f} deg)")
+                        f"({round(need(run, f'{key}_{quantity}_deg', corner))} deg)")
                 model = (f"{need(run, f'model_{key}_{quantity}_{value}', corner):.4g} {unit} "
-                         f"({need(run, f'model_{key}_{quantity}_deg', corner):.0f} deg)")
+                         f"({round(need(run, f'model_{key}_{quantity}_deg', corner))} deg)")
                 cells += [tone, model, f"{need(run, f'difference_{key}_{quantity}_db', corner):+.2f} dB"]
             lines.append(f"| {name} | " + " | ".join(cells) + " |")
         lines.append("")
