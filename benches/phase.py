@@ -105,8 +105,6 @@ def main():
         print(f"fm_{name}_k_mhz_per_v = {term['k_hz_per_v'] / 1e6:.2f}")
         print(f"fm_{name}_nv = {term['density'] * 1e9:.3f}")
         print(f"fm_{name}_alone_dbc = {term['dbc']:.2f}")
-    print(f"pn_vt_dbc = {fm['vt']['dbc']:.2f}")
-    print(f"pn_gate_dbc = {fm['gate']['dbc']:.2f}")
     for key in stand_in.drift:
         print(f"fm_drift_{key}_pct = {100 * stand_in.drift[key]:.2f}")
         print(f"fm_settling_{key}_pct = {100 * stand_in.settling[key]:.2f}")

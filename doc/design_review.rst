@@ -155,13 +155,13 @@ their oscillating averages.
      - high
      - 3.9 kohm gate feeds from a 51 pF gate-oxide reference, a quieter kick device and error
        pair (4.1% of tank loading). The earlier tries are recorded with the design failures.
-     - FM model of the ``phase`` bench, project row ``tuning_gate`` at every corner
+     - ``tuning`` bench (the FM model at VTUNE 0.9 V), project row ``tuning_gate`` at every corner
      - open; -113.4 dBc/Hz at ss_cold, -114.1 at tt, -114.0 at ss_hot and -118.8 at ff_cold (the CI run of eb4cb20), listed in ``signoff/pending``
    * - DR14
      - 20 kohm in series with VTUNE gives 18 to 23 nV/rtHz on VT, about -108 dBc/Hz at ss_hot.
      - high
      - About 100 ohm with 20 pF on VT, the same second-harmonic isolation at the pin.
-     - FM model of the ``phase`` bench, project row ``tuning_vt``
+     - ``tuning`` bench (the FM model at VTUNE 0.9 V), project row ``tuning_vt``
      - fixed; -120.7 dBc/Hz at tt and -124.5 dBc/Hz at best (the CI run of 77b3c69)
    * - DR15
      - The code nearest 2.44 GHz at 0.9 V kept 9.7 MHz above 2483.5 MHz at ss_cold.
@@ -250,9 +250,9 @@ noise or FM figure is an estimate.
      - medium
      - The core gates, the core sources, the tank, the varactor reference and VT are stepped
        themselves, each in its own run from one steady state with a reference run on the same
-       time grid, and read over the last 15 ns of 80 ns. Each run fails when the reference
-       drifts by more than 20% of the step or the step still moves by more than 5% at the end.
-     - ``phase`` bench, ``tests/test_tuning.py``
+       time grid, and read over the last 20 ns of 160 ns. The model fails when the reference
+       drifts by more than 20% of a step or a step still moves by more than 5% at the end.
+     - ``tuning`` and ``phase`` benches, ``tests/test_tuning.py``
      - STATE_DR23
    * - DR24
      - Even with the right transfers the estimate misses -108 dBc/Hz at the slow corners. The

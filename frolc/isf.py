@@ -3,7 +3,6 @@
 import math
 import re
 import resource
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
@@ -124,7 +123,7 @@ def pulse_train(name, node, centres, half_width, slot=None, charge=0.0):
     return f"{name} 0 {node} pwl({' '.join(points)})"
 
 
-def restart_deck(corner, fixture, state, source, saved, stop, name):
+def restart_deck(corner, fixture, state, source, saved, stop, name, step=STEP):
     ics, alters = state
     vectors = " ".join(f"v({node})" for node in saved)
     # tmax sets the grid, and trtol keeps the truncation estimate from cutting a
@@ -137,7 +136,7 @@ def restart_deck(corner, fixture, state, source, saved, stop, name):
 set num_threads=1
 {alters}
 save {vectors}
-tran {STEP:.4g} {stop:.6g} 0 {STEP:.4g} uic
+tran {step:.4g} {stop:.6g} 0 {step:.4g} uic
 write {name}.raw {vectors}
 echo "fig done = 1"
 .endc
@@ -153,20 +152,13 @@ def check_linearity(ratios, tolerance=LINEARITY):
                        + ", ".join(f"{key} {ratio:.3f}" for key, ratio in off.items()))
 
 
-def _batch(corner, decks, jobs):
+def batch(corner, decks, jobs):
     """Run decks, a dict of name to text, over jobs ngspice processes; returns the vectors of each."""
     def one(name):
         spice.run(corner, name, decks[name], ["done"])
         return read_raw(corner.folder / f"{name}.raw")
 
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = {name: pool.submit(one, name) for name in decks}
-        try:
-            return {name: future.result() for name, future in futures.items()}
-        except BaseException:
-            for future in futures.values():
-                future.cancel()
-            raise
+    return spice.parallel(one, decks, jobs)
 
 
 def _children_cpu():
@@ -243,7 +235,7 @@ def measure(corner, code, vtune, nodes=("tp", "tn"), points=32, probes=(), jobs=
             decks[f"isf_{node}_{slot:02d}"] = deck(f"isf_{node}_{slot:02d}", node, slot, charge)
     decks["isf_zero"] = deck("isf_zero", nodes[0], 0, 0.0)
     decks["isf_small"] = deck("isf_small", nodes[0], 0, SMALL * charge)
-    results = _batch(corner, decks, jobs)
+    results = batch(corner, decks, jobs)
     reference = results["isf_reference"]
     reference_time, reference_differential = _differential(reference)
 
@@ -288,7 +280,7 @@ def measure(corner, code, vtune, nodes=("tp", "tn"), points=32, probes=(), jobs=
         second = int(np.argmax(np.where(distance >= points // 4, np.abs(h[node]), -1.0)))
         chosen += [(node, first), (node, second)]
     names = {f"{node}_{slot:02d}": (node, slot) for node, slot in chosen}
-    doubled = _batch(corner, {f"isf_{key}_double": deck(f"isf_{key}_double", node, slot, 2 * charge)
+    doubled = batch(corner, {f"isf_{key}_double": deck(f"isf_{key}_double", node, slot, 2 * charge)
                               for key, (node, slot) in names.items()}, jobs)
     ratios = {}
     for key, (node, slot) in names.items():

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from frolc import measure
@@ -131,3 +132,16 @@ clop lop 0 20f
 clon lon 0 20f
 .ic v(tp)={{vdd/2+{imbalance / 2}}} v(tn)={{vdd/2-{imbalance / 2}}}
 """
+
+
+def parallel(work, keys, jobs):
+    """work(key) for every key over jobs threads, each running its own ngspice; returns
+    the results by key. The first failure cancels the runs that have not started."""
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = {key: pool.submit(work, key) for key in keys}
+        try:
+            return {key: future.result() for key, future in futures.items()}
+        except BaseException:
+            for future in futures.values():
+                future.cancel()
+            raise

@@ -11,7 +11,6 @@ loops does not enter the transfer. Every transfer is per total injected current.
 import csv
 import math
 import time as clock
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -154,14 +153,7 @@ def _batch(corner, code, vtune, injections, jobs):
         carrier = measure.frequency(time, node["tp"] - node["tn"], FIT_START, FIT_STOP)
         return found, carrier, minutes
 
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = {injection: pool.submit(one, injection) for injection in (None, *injections)}
-        try:
-            return {injection: future.result() for injection, future in futures.items()}
-        except BaseException:
-            for future in futures.values():
-                future.cancel()
-            raise
+    return spice.parallel(one, (None, *injections), jobs)
 
 
 def measure_tones(corner, code, vtune, jobs=1, injections=tuple(TARGETS)):

@@ -26,6 +26,7 @@ LEAD = 20e-9                # steady span before each step
 SPAN = 160e-9               # after the step: the swing settles with about 21 ns at ss_hot
 TAIL = 20e-9                # settled span at the end
 EDGE = 0.2e-9
+STEP = 10e-12               # time-step ceiling of the step runs, which share one grid with their reference
 DRIFT = 0.2                 # allowed drift of the reference, share of each own step
 SETTLED = 0.05              # allowed change over the tail, share of each own step
 # the tank common mode is held through chokes that the tank barely sees: 77 kohm
@@ -263,12 +264,12 @@ def characterise(corner, code, vtune, state=None, jobs=1):
             text = text.replace(f"vhold_{hold} {HOLDS[hold]} 0 dc {level:.6f}",
                                 f"vhold_{hold} {HOLDS[hold]} 0 pwl(0 {level:.6f} {LEAD:.6e} {level:.6f} "
                                 f"{LEAD + EDGE:.6e} {after:.6f})")
-        return isf.restart_deck(corner, text, restart, "\n".join(lines), saved, stop, name)
+        return isf.restart_deck(corner, text, restart, "\n".join(lines), saved, stop, name, STEP)
 
     names = [*PORT_STEPS, *HOLD_STEPS]
     decks = {"fm_reference": deck("fm_reference")}
     decks.update({f"fm_step_{name}": deck(f"fm_step_{name}", name) for name in names})
-    results = isf._batch(corner, decks, jobs)
+    results = isf.batch(corner, decks, jobs)
     reference = results.pop("fm_reference")
     for name, vectors in results.items():
         if not np.array_equal(vectors["time"], reference["time"]):
@@ -615,3 +616,20 @@ def baseband_sources(corner, densities):
         density = float(np.mean(entry[f"white_{tank[0]}"] + entry[f"flicker_{tank[0]}"]))
         sources[name.lower()] = (tank[0], other[0], density)
     return sources
+
+
+def cycle_values(state, nodes, points):
+    """Each node's voltage at points evenly spaced phases of the last whole cycle of the
+    steady state, from a rising zero crossing of TP - TN."""
+    time = state["time"]
+    edges = measure.crossings(time, state["v(tp)"] - state["v(tn)"], "rise")
+    if edges.size < 2:
+        raise TuningError("the steady state holds no whole cycle")
+    instants = edges[-2] + (edges[-1] - edges[-2]) * np.arange(points) / points
+    values = {}
+    for node in nodes:
+        wave = state.get(f"v({node.lower()})")
+        if wave is None:
+            raise TuningError(f"the steady state has no {node}")
+        values[node] = np.interp(instants, time, wave)
+    return values

@@ -233,3 +233,26 @@ def test_baseband_source_has_its_density(tmp_path):
     assert found["d"] ** 2 == pytest.approx(expected, rel=1e-3, abs=0)
     with pytest.raises(tuning.TuningError):
         tuning.core_noise_lines({"x2": ("a", "0", 0.0)}, 300.15)
+
+
+# ONE CYCLE OF THE STEADY STATE
+
+def test_cycle_values_sample_one_cycle_from_a_rising_crossing():
+    time = np.arange(0.0, 4e-9, 1e-12)
+    angle = 2 * math.pi * 1e9 * time
+    state = {"time": time, "v(tp)": 0.9 + 0.5 * np.sin(angle), "v(tn)": 0.9 - 0.5 * np.sin(angle),
+             "v(xv.sn)": 0.2 + 0.1 * np.cos(angle)}
+    values = tuning.cycle_values(state, ["xv.sn", "tp"], 4)
+    assert np.allclose(values["xv.sn"], [0.3, 0.2, 0.1, 0.2], atol=1e-4)
+    assert np.allclose(values["tp"], [0.9, 1.4, 0.9, 0.4], atol=1e-4)
+
+
+def test_cycle_values_need_a_cycle_and_the_node():
+    time = np.arange(0.0, 4e-9, 1e-12)
+    angle = 2 * math.pi * 1e9 * time
+    state = {"time": time, "v(tp)": 0.9 + 0.5 * np.sin(angle), "v(tn)": 0.9 - 0.5 * np.sin(angle)}
+    with pytest.raises(tuning.TuningError):
+        tuning.cycle_values(state, ["xv.sn"], 4)
+    short = {key: value[:600] for key, value in state.items()}
+    with pytest.raises(tuning.TuningError):
+        tuning.cycle_values(short, ["tp"], 4)
