@@ -38,7 +38,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **FM terms added in power.** The first phase estimates added the FM terms of VT, the varactor gates, the core bias and the tank common mode as if independent, which gave -107.2 dBc/Hz at ss_hot. The tank common mode reaches the frequency directly (-34 to -50 MHz/V) and through the gate reference in phase, and the two add in amplitude. The tuning module now runs one noise analysis whose output is the sum of each node's voltage times its sensitivity, which gives -105.0 dBc/Hz of FM alone at ss_hot for the same circuit.
 - **Common part of the single-ended ISF.** A charge into one tank node is half common mode, and the common-mode loop restores the tank common mode over hundreds of ns, so that part of the injected phase had not settled at the 15 ns read. Through its DC term of -0.45 it put the NMOS flicker at -104 dBc/Hz at tt. The device terms now take the differential part of each node's ISF, and the common-mode path stays with the FM term.
 - **Phase noise at ss_hot (open).** The estimate misses -108 dBc/Hz at ss_hot, where the picked code runs at VTUNE 0.69 V with Kvco near 345 MHz/V and the tank common mode carries 66 nV/rtHz at 1 MHz from the thermal noise of a dozen bias resistors through the plant's gain. Three tries, estimated with the phase bench at ss_hot on the extracted core (signoff sim runs on the working tree before commit 621bd4b, the FM part with the correlated sum): the gate feeds and quieter bias above (kept, -105.0 dBc/Hz of FM); 1.9 kohm feeds (drawn and DRC clean, -105.8, 0.8 dB better at twice the feed loading, not kept); 1.9 kohm feeds with half the error-pair degeneration and 50 pF or 150 pF more on the gate reference, in a copy of the noise deck (-108.0 and -108.7 of FM alone, -107.1 and -107.7 with the device terms). No single source leads the rest: the bench's 1 kohm VT source, the two gate feeds and the nbias resistors each give 0.8 to 1.6 Hz/rtHz of the 5.6 Hz/rtHz of frequency noise left. The row needs a tank common mode that is quiet at 1 MHz.
-- **FM transfers from a DC point.** The FM term took its transfers from .noise at the operating point with the bias nodes held at their oscillating averages, where MN and MP sit in saturation at a fraction of their class-C current. Against 1 MHz tones in steady oscillation at tt it read the tank common mode per VBN current at 2.25 kohm instead of 0.40 kohm and the frequency per VBP current 2.6 dB high, so its breakdown put the wrong sources first. The FM model now replaces MN and MP with a stand-in from current steps into the oscillating circuit (`frolc/tuning.py`), which reads within 0.1 dB of the tones at tt and 0.9 dB at ss_hot (`doc/tones.md`, make tones-check on commit a212fc8).
+- **FM transfers from a DC point.** The FM term took its transfers from .noise at the operating point with the bias nodes held at their oscillating averages, where MN and MP sit in saturation at a fraction of their class-C current. Against 1 MHz tones in steady oscillation at tt it read the tank common mode per VBN current at 2.25 kohm instead of 0.40 kohm and the frequency per VBP current 2.6 dB high, so its breakdown put the wrong sources first. The FM model now replaces MN and MP with a stand-in from current steps into the oscillating circuit (`frolc/tuning.py`), which reads within 0.11 dB of the tones at tt and 0.88 dB at ss_hot (`doc/tones.md`, make tones-check on commit abe30b1).
 - **Stand-in without the varactor's columns.** The first stand-in had columns for the core's own nodes only, so a tone into the varactor gates or VT moved the tank common mode 11 dB and 45 dB less in the model than in the tone runs: the varactor's voltages move the swing, and the swing moves the core's currents. The stand-in now has a column for the gate common mode and one for VT, from the steps of their held references, and reads both within 0.1 dB at tt.
 - **FM steps read too early at ss_hot.** Read over the last 15 ns of 80 ns, the NMOS source step still moved by 6.4% at ss_hot, where the swing settles with about 21 ns. The steps now run 160 ns and are read over the last 20 ns.
 - **Saving the oscillator state.** `print all` printed every point and cut long vector names, so the state is written with `write` as a binary raw file. An `.ic` on BSIM4's internal body nodes is ignored, so they restart at 0 V, which costs about 1e-4 rad.
