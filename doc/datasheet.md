@@ -169,7 +169,7 @@ Short window (2 TCLK cycles): COUNT is f x 3.906 ns, so every code at every corn
 
 The supply pushing comes from the varactor gate reference, a tap at 2/3 of VDD, so a supply step moves the varactor bias as VTUNE would and the pushing follows Kvco. The synthesizer's loop removes it at low offsets, and the supply must be quiet at 1 MHz: at 200 MHz/V, 1 nV/rtHz on VDD gives a term of -137 dBc/Hz.
 
-The phase-noise figures are estimates. ngspice has no periodic noise analysis, so the model takes the ISF from charge-injection transients and the device noise from .noise at points of the cycle with each device's terminals held, and the FM terms from .noise at the oscillating operating point. The FM nodes share noise sources, so their term is computed jointly from one noise run of the frequency deviation.
+The phase-noise figures are estimates. ngspice has no periodic noise analysis, so the model takes the ISF from charge-injection transients and the device noise from .noise at points of the cycle with each device's terminals held, and the FM term from .noise with the core replaced by a stand-in taken from current steps in steady oscillation. The FM nodes share noise sources, so their term is computed jointly from one noise run of the frequency deviation. `doc/tones.md` checks the stand-in against 1 MHz tones in steady oscillation.
 
 All eight codes at both VTUNE ends, from the long sweep (`make sweep-bands`, which judges no row):
 
