@@ -18,7 +18,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from frolc import isf, measure, noise, phase, spice
+from frolc import isf, measure, noise, phase, spice, tones
 
 OFFSET = 1e6
 OMEGA = 2 * math.pi * OFFSET
@@ -37,7 +37,6 @@ GATES = ("xv.xvar.gp", "xv.xvar.gn")
 # current steps into the stand-in's ports and voltage steps of two holds
 PORT_STEPS = {"gate_n": 0.5e-6, "gate_p": 1e-6, "source_n": 20e-6, "source_p": -20e-6, "tank": 20e-6}
 HOLD_STEPS = {"gate": ("vgb", 0.01), "vt": ("vt", 0.01)}
-INJECTIONS = ("vbn", "vbp", "tank", "gates", "vt")
 BASEBAND = "base_"          # name of a removed device's baseband noise resistor, before the device
 BLOCKS = {"xnb": "nbias", "xpb": "pbias", "xvar": "varactor", "xcore": "core", "xcms": "cmsense",
           "xbank": "bank", "xbufp": "buffer_p", "xbufn": "buffer_n", "xdet": "detector", "xcoil": "coil"}
@@ -92,8 +91,17 @@ def core_ports(corner):
     return {port: ports[port] for port in PORT_STEPS}
 
 
-def probe(port, ports):
-    return "tank" if port == "tank" else noise.probe(ports[port])
+def bench_nodes(ports):
+    """Each port and control of the stand-in, and so each frequency node, as its nodes in the
+    oscillator bench: a port's core node, both tank nodes, both varactor gates or VT."""
+    nodes = {port: (list(noise.TANK) if port == "tank" else [noise.probe(ports[port])]) for port in ports}
+    nodes["gate"] = list(GATES)
+    nodes["vt"] = [HOLDS["vt"]]
+    return nodes
+
+
+def mean_voltage(nodes):
+    return f"({'+'.join(f'v({node})' for node in nodes)})/{len(nodes)}"
 
 
 def core_text(corner):
@@ -147,9 +155,8 @@ def dc_holds(averages, nodes):
     return lines
 
 
-def injection(name, node, size, at=None):
-    """Current into node, or into both tank nodes or both gates, split evenly."""
-    targets = {"tank": noise.TANK, "gates": GATES}.get(node, (node,))
+def injection(name, targets, size, at=None):
+    """Current into the target nodes, split evenly."""
     value = size / len(targets)
     if at is None:
         spec = f"dc 0 ac {value:.6g}"
@@ -172,11 +179,7 @@ def averages(state, ports):
         return measure.cycle_mean(time, sum(values) / len(values), differential)
 
     result = {key: mean(node) for key, node in HOLDS.items()}
-    result["tank"] = mean(*noise.TANK)
-    result["gate"] = mean(*GATES)
-    for port in ports:
-        if port != "tank":
-            result[port] = mean(noise.probe(ports[port]))
+    result.update({key: mean(*nodes) for key, nodes in bench_nodes(ports).items()})
     return result
 
 
@@ -245,9 +248,7 @@ def characterise(corner, code, vtune, state=None, jobs=1):
     restart = isf.restart_state(state, index)
     carrier = measure.frequency(time, state["v(tp)"] - state["v(tn)"])
 
-    nodes = {port: ([probe(port, ports)] if port != "tank" else list(noise.TANK)) for port in ports}
-    nodes["gate"] = list(GATES)
-    nodes["vt"] = [HOLDS["vt"]]
+    nodes = bench_nodes(ports)
     saved = sorted({name for names in nodes.values() for name in names})
     base = fixture(code, vtune, "frolc_vco") + "\n".join(holds(levels)) + "\n"
     stop = LEAD + SPAN
@@ -255,8 +256,7 @@ def characterise(corner, code, vtune, state=None, jobs=1):
     def deck(name, step=None):
         lines = []
         for port, size in PORT_STEPS.items():
-            target = "tank" if port == "tank" else probe(port, ports)
-            lines += injection(f"s{port}", target, size if step == port else 0.0, LEAD)
+            lines += injection(f"s{port}", nodes[port], size if step == port else 0.0, LEAD)
         text = base
         for key, (hold, size) in HOLD_STEPS.items():
             level = levels[hold]
@@ -308,7 +308,7 @@ def characterise(corner, code, vtune, state=None, jobs=1):
     controls = list(HOLD_STEPS)
     measured = np.array([[at_offset(since, responses[step][node]) / PORT_STEPS[step] for step in port_names]
                          for node in port_names])
-    rest, through = rest_impedance(corner, code, vtune, ports, levels)
+    rest, through = rest_impedance(corner, code, vtune, ports, nodes, levels)
     moved = np.array([[at_offset(since, responses[step][node]) for step in controls] for node in port_names])
     driven = np.array([[at_offset(since, responses[step][node]) for step in controls] for node in controls])
     held = np.array([[HOLD_STEPS[step][1] if HOLD_STEPS[step][0] == HOLD_STEPS[key][0] else 0.0 for step in controls]
@@ -339,20 +339,19 @@ def _complex(found, prefix, key, label):
     return complex(found[f"{prefix}_{key}_{label}_re"], found[f"{prefix}_{key}_{label}_im"])
 
 
-def rest_impedance(corner, code, vtune, ports, levels):
+def rest_impedance(corner, code, vtune, ports, nodes, levels):
     """Everything but MN and MP at the DC point, held as in the step runs: its impedance
     matrix at OFFSET between the stand-in's ports, and the port voltages per volt on the
     held references that the controls are stepped by."""
-    held = {port: probe(port, ports) for port in ports if port != "tank"}
+    held = {port: nodes[port][0] for port in ports if port != "tank"}
     sources, lines = {}, []
     for port in ports:
-        target = "tank" if port == "tank" else probe(port, ports)
-        current = injection(f"z{port}", target, 0.0)
+        current = injection(f"z{port}", nodes[port], 0.0)
         lines += current
         sources[port] = [line.split()[0] for line in current]
     references = {HOLD_STEPS[key][0] for key in HOLD_STEPS}
     sources.update({hold: [f"vhold_{hold}"] for hold in sorted(references)})
-    outputs = {port: ("(v(tp)+v(tn))/2" if port == "tank" else f"v({probe(port, ports)})") for port in ports}
+    outputs = {port: mean_voltage(nodes[port]) for port in ports}
     body = (vco_text() + core_text(corner) + fixture(code, vtune) + "\n".join(holds(levels, ac=True)) + "\n"
             + "\n".join(dc_holds(levels, held)) + "\n" + "\n".join(lines) + "\n.control\nset num_threads=1\nop\n"
             + "\n".join(_ac_lines(sources, outputs, "z")) + "\n.endc\n")
@@ -375,8 +374,7 @@ def standin_lines(model):
     rows, columns = names[:model.standin.shape[0]], names[:model.standin.shape[1]]
     lines = ["* stand-in for MN and MP at the offset"]
     for column, name in enumerate(columns):
-        voltage = "+".join(f"v({node})" for node in model.nodes[name])
-        lines += [f"ecopy_{column} copy_{column} 0 vol='({voltage})/{len(model.nodes[name])}'",
+        lines += [f"ecopy_{column} copy_{column} 0 vol='{mean_voltage(model.nodes[name])}'",
                   f"cdot_{column} copy_{column} dot_{column} 1p", f"vdot_{column} dot_{column} 0 dc 0"]
     for row, name in enumerate(rows):
         targets = model.nodes[name]
@@ -396,34 +394,10 @@ def core_noise_lines(sources, kelvin):
     for index, (device, (plus, minus, density)) in enumerate(sources.items()):
         if not density > 0:
             raise TuningError(f"the baseband density of {device} is not positive")
-        resistance = 4 * 1.380649e-23 * kelvin / density
+        resistance = 4 * phase.BOLTZMANN * kelvin / density
         lines += [f"r{BASEBAND}{device} base_{index} 0 {resistance:.6e}", f"vbase_{index} base_{index} 0 dc 0",
                   f"fbase_{index} {plus} {minus} vbase_{index} 1"]
     return lines
-
-
-def frequency_expression(model):
-    terms = []
-    for node, k in model.sensitivities.items():
-        if node == "tank":
-            terms.append(f"({k:.6e})*(v(tp)+v(tn))/2")
-        elif node == "gate":
-            terms.append(f"({k:.6e})*(v({GATES[0]})+v({GATES[1]}))/2")
-        elif node == "vt":
-            terms.append(f"({k:.6e})*v({HOLDS['vt']})")
-        else:
-            terms.append(f"({k:.6e})*v({probe(node, model.ports)})")
-    return "+".join(terms)
-
-
-def node_expression(node, model):
-    if node == "tank":
-        return "(v(tp)+v(tn))/2"
-    if node == "gate":
-        return f"(v({GATES[0]})+v({GATES[1]}))/2"
-    if node == "vt":
-        return f"v({HOLDS['vt']})"
-    return f"v({probe(node, model.ports)})"
 
 
 def noise_deck(corner, model, core_noise=None):
@@ -436,14 +410,15 @@ def noise_deck(corner, model, core_noise=None):
                   for device, (plus, minus, density) in core_noise.items()}
         extra += core_noise_lines(placed, corner.temp + 273.15)
     held = {"vbn": HOLDS["vbn"], "vbp": HOLDS["vbp"], "tank": "tp"}
-    held.update({port: probe(port, model.ports) for port in model.ports if port != "tank"})
-    outputs = {"deviation": f"vol='{frequency_expression(model)}'"}
-    outputs.update({f"node_{node}": f"vol='{node_expression(node, model)}'" for node in model.sensitivities})
+    held.update({port: model.nodes[port][0] for port in model.ports if port != "tank"})
+    deviation = "+".join(f"({k:.6e})*{mean_voltage(model.nodes[node])}" for node, k in model.sensitivities.items())
+    outputs = {"deviation": f"vol='{deviation}'"}
+    outputs.update({f"node_{node}": f"vol='{mean_voltage(model.nodes[node])}'" for node in model.sensitivities})
     lines = extra + [f"e{name} {name} 0 {expression}" for name, expression in outputs.items()]
     sources = {}
-    for key in INJECTIONS:
-        target = {"vbn": HOLDS["vbn"], "vbp": HOLDS["vbp"], "vt": HOLDS["vt"]}.get(key, key)
-        current = injection(f"t{key}", target, 0.0)
+    # the tone runs' injections, for the check against them
+    for key, targets in tones.TARGETS.items():
+        current = injection(f"t{key}", targets, 0.0)
         lines += current
         sources[key] = [line.split()[0] for line in current]
     control = ["set num_threads=1", "op", f"noise v(deviation) vtune lin 1 {OFFSET:.6g} {OFFSET:.6g} 1",
@@ -571,7 +546,7 @@ def fm_noise(corner, model, core_noise=None):
     transfers and the sources' densities grouped by block and device."""
     text = noise_deck(corner, model, core_noise)
     names = ["deviation", *(f"density_{node}" for node in model.sensitivities)]
-    names += [f"t_{key}_{label}_{part}" for key in INJECTIONS for label in ("frequency", "tank") for part in ("re", "im")]
+    names += [f"t_{key}_{label}_{part}" for key in tones.TARGETS for label in ("frequency", "tank") for part in ("re", "im")]
     found = spice.run(corner, "fm_noise", text, names)
     log = (corner.folder / "fm_noise.log").read_text(errors="replace")
     grouped, names = {}, source_names(corner)
@@ -582,7 +557,7 @@ def fm_noise(corner, model, core_noise=None):
     if not math.isclose(total, found["deviation"] ** 2, rel_tol=0.02):
         raise TuningError(f"the sources add up to {math.sqrt(total):.4g} Hz/rtHz, the run says {found['deviation']:.4g}")
     transfers = {key: {label: _complex(found, "t", key, label) for label in ("frequency", "tank")}
-                 for key in INJECTIONS}
+                 for key in tones.TARGETS}
     return {"deviation": found["deviation"], "densities": {node: found[f"density_{node}"] for node in model.sensitivities},
             "transfers": transfers, "sources": {label: math.sqrt(value) for label, value in grouped.items()}}
 
