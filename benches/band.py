@@ -24,10 +24,7 @@ def main():
 
     measured = {}
     for vtune in (model.VTUNE_LOW, model.VTUNE_MID, model.VTUNE_HIGH):
-        if code == model.CAL_CODE and vtune == model.VTUNE_MID:
-            measured[vtune] = tank.f_cal
-        else:
-            measured[vtune], _, _ = model.run_tank(corner, code, vtune, name=f"band_{vtune}")
+        measured[vtune], _, _ = model.run_tank(corner, code, vtune, name=f"band_{vtune}")
 
     errors = [abs(tank.frequency(code, v) - measured[v]) / measured[v] * 100
               for v in (model.VTUNE_LOW, model.VTUNE_HIGH)]

@@ -10,9 +10,9 @@ vcmp vddc 0 {vdd}
 vlog vddl 0 {vdd}
 
 * TANK DRIVE
-* Amplitude schedule in volts peak differential: 0.35 V, then 0.5 V, then a slow ramp
-* back down to 0.35 V for the trip point.
-vamp amp 0 pwl(0 0.35 312.5n 0.35 313.5n 0.5 625n 0.5 1625n 0.35)
+* Amplitude schedule in volts peak differential: 0.35 V, then 0.5 V. The trip point is
+* swept on a slow ramp by make sweep-trip, outside the sign-off run.
+vamp amp 0 pwl(0 0.35 312.5n 0.35 313.5n 0.5)
 bsp srcp 0 v = {vdd/2} + 0.5*v(amp)*sin(1.5393804e10*time)
 bsn srcn 0 v = {vdd/2} - 0.5*v(amp)*sin(1.5393804e10*time)
 rsp srcp tp 50
@@ -41,7 +41,7 @@ xflop clk low vddl 0 0 vddl vddl q sky130_fd_sc_hd__dfrtn_1
 
 .control
 set num_threads=1
-tran 10p 1625n 0 40p
+tran 10p 630n 0 40p
 
 let period = 31.25e-9
 let half = v(vddl)[0]/2
@@ -79,20 +79,6 @@ if nread = 16
 end
 echo "set_350mv = $&setflag"
 echo "clear_500mv = $&clearflag"
-
-* TRIP POINT
-* The first decision that reads low on the down ramp, after at least one that reads high.
-* The trip lies half a step above it.
-let late = time gt 635e-9
-let tfirst = vecmin(time*qhigh*late + (1 - qhigh*late))
-let edge = floor((tfirst - period/2)/period)*period
-if edge > 640e-9
-  let step = 0.15*period/1000e-9
-  let trip = 1000*(0.5 - 0.15*(edge - 625e-9)/1000e-9 + step/2)
-  echo "trip_mv = $&trip"
-else
-  echo "the trip point lies outside the ramp"
-end
 
 * CURRENTS
 * Averages over the 0.35 V decisions, from the integral of each current.

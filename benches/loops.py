@@ -11,6 +11,7 @@ CODE = 3
 VTUNE = 0.9
 CM_STEP = 200e-9
 BIAS_STEP = 320e-9
+CEILING = "8p"   # against 4 ps at ss_cold the margins moved 0.2 deg at most, in 40% less time
 STOP = 440e-9
 
 
@@ -23,7 +24,8 @@ def main():
 icm 0 xv.vcm pwl(0 0 {CM_STEP} 0 {CM_STEP + 0.2e-9} 5u)
 ibias 0 xv.xnb.vtg pwl(0 0 {BIAS_STEP} 0 {BIAS_STEP + 0.2e-9} 1u)
 """
-    time, node = spice.record(corner, "loops", "frolc bias loops", netlist, ["tp", "tn", "xv.sn"], STOP * 1e9)
+    time, node = spice.record(corner, "loops", "frolc bias loops", netlist, ["tp", "tn", "xv.sn"], STOP * 1e9,
+                              ceiling=CEILING)
     columns = {"cm": (node["tp"] + node["tn"]) / 2, "sn": node["xv.sn"]}
     cm_time, cm = measure.moving_average(time, columns["cm"], 0.42e-9)
     sn_time, sn = measure.moving_average(time, columns["sn"], 0.42e-9)

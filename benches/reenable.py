@@ -8,6 +8,7 @@ CODE = 3
 VTUNE = 0.9
 EN_FALL = 150e-9
 EN_RISE = 250e-9
+CEILING = "8p"   # against 4 ps at ss_cold t90 moved 0.5 ns and the ratio 0.001, in 40% less time
 STOP = 500e-9
 
 
@@ -19,7 +20,8 @@ def main():
     # noise would not restart, so 1 fC into TP at the EN edge stands in for the noise.
     netlist = spice.vco_fixture(CODE, VTUNE, imbalance=0.1, enable=enable)
     netlist += f"ikick 0 tp pulse(0 10u {EN_RISE} 10p 10p 80p 1)\n"
-    time, node = spice.record(corner, "reenable", "frolc re-enable", netlist, ["tp", "tn"], STOP * 1e9)
+    time, node = spice.record(corner, "reenable", "frolc re-enable", netlist, ["tp", "tn"], STOP * 1e9,
+                              ceiling=CEILING)
     differential = node["tp"] - node["tn"]
 
     before = measure.swing(time, differential, EN_FALL - 40e-9, EN_FALL)

@@ -1,15 +1,17 @@
 """Whole-circuit bench: frolc_top with the synthesised logic, read as a tester would."""
 
 import argparse
+import math
 
 import numpy as np
 
 from frolc import measure, model, spice
 
 TCLK_PERIOD = 31.25e-9
-RELEASE = 80e-9
-STOP_NS = 330
+TCLK_DELAY = 10e-9
 WINDOW = 2 * TCLK_PERIOD
+DONE_AFTER = 5 * TCLK_PERIOD  # window opening to DONE
+TAIL = 7.5e-9
 COUNT_BITS = 13
 
 
@@ -17,7 +19,14 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--code", type=int, choices=range(8), help="band code; the model picks one when absent")
     parser.add_argument("--vtune", type=float, default=0.9)
+    # The tester waits 1 us after EN. The run releases TRST_N at 45 ns, so the window opens on
+    # the third TCLK edge at 135 ns, after the slowest start-up (t90 of 119 ns at ss_cold).
+    parser.add_argument("--release-ns", type=float, default=45.0, help="TRST_N release")
     options = parser.parse_args()
+    release = options.release_ns * 1e-9
+    first_edge = TCLK_DELAY + math.ceil((release - TCLK_DELAY) / TCLK_PERIOD) * TCLK_PERIOD
+    opening = first_edge + 2 * TCLK_PERIOD
+    stop_ns = (opening + DONE_AFTER + TAIL) * 1e9
     corner = spice.Corner()
     code = model.TankModel(corner).pick()[0] if options.code is None else options.code
     bits = [(code >> bit) & 1 for bit in range(3)]
@@ -38,9 +47,9 @@ vb2 b2s 0 {{{bits[2]}*vdd}}
 rb2 b2s b2 1k
 vref vrs 0 0.2125
 rref vrs vrefamp 1k
-vtclk tcs 0 pulse(0 {{vdd}} 10n 0.5n 0.5n {TCLK_PERIOD / 2 - 0.5e-9} {TCLK_PERIOD})
+vtclk tcs 0 pulse(0 {{vdd}} {TCLK_DELAY} 0.5n 0.5n {TCLK_PERIOD / 2 - 0.5e-9} {TCLK_PERIOD})
 rtclk tcs tclk 50
-vtrst trs 0 pwl(0 0 {RELEASE} 0 {RELEASE + 0.5e-9} {{vdd}})
+vtrst trs 0 pwl(0 0 {release} 0 {release + 0.5e-9} {{vdd}})
 rtrst trs trst_n 50
 vtshort tss 0 {{vdd}}
 rtshort tss tshort 50
@@ -64,7 +73,7 @@ camp amplow 0 5f
 .control
 set num_threads=1
 save v(xt.tp) v(xt.tn) v(lop) v(done) v(amplow) i(vsup) {" ".join(f"v(count{bit})" for bit in range(COUNT_BITS))}
-tran 20p {STOP_NS}n
+tran 20p {stop_ns:.2f}n
 """ + "\n".join(f"let b{bit} = v(count{bit})[length(v(count{bit})) - 1]\necho \"fig count{bit} = $&b{bit}\""
                 for bit in range(COUNT_BITS)) + """
 * the counts are read first: linearize makes a new plot that holds only its own vectors
@@ -83,7 +92,7 @@ wrdata whole.txt vd v(lop) v(done) v(amplow) isup
     if done_edges.size == 0:
         raise measure.MeasurementError("DONE never rose")
     t_done = float(done_edges[0])
-    span = (RELEASE + 2 * TCLK_PERIOD, t_done)
+    span = (opening, t_done)
 
     tank = measure.frequency(time, wave["vd"], *span)
     lo = measure.frequency(time, wave["lop"] - half, *span)

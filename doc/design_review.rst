@@ -26,7 +26,7 @@ another run.
      - high
      - Replica at five times the followers' average current density, the best ratio in
        simulation; PMOS-input StrongARM with a static preamplifier, working down to 0.25 V.
-     - ``flag`` bench, 20 samples at every corner, with the trip amplitude printed
+     - ``flag`` bench, 20 samples at every corner; the trip amplitude on a slow ramp by ``make sweep-trip``
      - run; flag rows met at every corner over 20 samples, trip 423 to 437 mV (nominal devices, ``make sweep-trip``)
    * - DR2
      - 160 MHz a band with a 35 MHz step leaves 20.75 MHz a side, less than the model's 1%.

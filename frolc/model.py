@@ -112,7 +112,7 @@ def phasor(time, value, frequency, harmonic=1):
 
 # BLOCK SIMULATIONS
 
-def run_tank(corner, code, vtune, stop_ns=160.0, name="tank", nodes=()):
+def run_tank(corner, code, vtune, stop_ns=160.0, name="tank", nodes=(), ceiling=None):
     """Loaded VCO transient; returns frequency, peak differential swing and a dict
     with the fundamental of the swing and the late cycle means of TP, TN and nodes.
 
@@ -120,7 +120,7 @@ def run_tank(corner, code, vtune, stop_ns=160.0, name="tank", nodes=()):
     sooner than from the EN edge, which the start-up bench covers.
     """
     netlist = spice.vco_fixture(code, vtune, en_delay_ns=None, imbalance=0.1)
-    time, node = spice.record(corner, name, f"frolc {name}", netlist, ["tp", "tn", *nodes], stop_ns)
+    time, node = spice.record(corner, name, f"frolc {name}", netlist, ["tp", "tn", *nodes], stop_ns, ceiling=ceiling)
     vd = node["tp"] - node["tn"]
     start = (stop_ns - 40.0) * 1e-9
     frequency = measure.frequency(time, vd, start=start)
@@ -284,8 +284,10 @@ class TankModel:
     def __init__(self, corner):
         self.corner = corner
         self.inductance, self.resistance = coil()
+        # Only the amplitude and the bias levels are taken from this run. An 8 ps ceiling moved them
+        # by 0.1% against 4 ps at ss_hot, in half the time, and read the frequency 0.09% low.
         self.f_cal, self.swing_cal, levels = run_tank(corner, CAL_CODE, VTUNE_MID, name="calibration",
-                                                      nodes=BIAS_NODES)
+                                                      nodes=BIAS_NODES, ceiling="8p")
         self.amplitude = levels["fundamental"]
         start = {node: levels[node] for node in BIAS_NODES}
         self.admittance, self.harmonics, self.common, self.core_current = drive_loads(

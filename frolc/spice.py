@@ -82,15 +82,17 @@ def run(corner, name, text, figures=(), minutes=20):
     return found
 
 
-def record(corner, name, title, netlist, nodes, stop_ns, step="4p", currents=(), levels=("frolc_vco",), minutes=20):
+def record(corner, name, title, netlist, nodes, stop_ns, step="4p", currents=(), levels=("frolc_vco",), minutes=20,
+           ceiling=None):
     """Transient of netlist, saving the voltages of nodes and the currents of sources;
-    returns time and a column each, keyed by node or source name."""
+    returns time and a column each, keyed by node or source name. The time step is
+    at most step, or ceiling when given; the record is on a grid of step."""
     vectors = " ".join([f"v({node})" for node in nodes] + [f"i({source})" for source in currents])
     body = netlist + f"""
 .control
 set num_threads=1
 save {vectors}
-tran {step} {stop_ns:.0f}n
+tran {step} {stop_ns:.0f}n{f" 0 {ceiling}" if ceiling else ""}
 linearize {vectors}
 wrdata {name}.txt {vectors}
 echo "fig done = 1"
