@@ -52,8 +52,8 @@ another run.
        for VT, the gate common mode, the core's gates and sources and the tank common mode in the
        phase model, since they share noise sources.
      - ``phase`` bench
-     - open; the phase estimate misses -108 dBc/Hz at ss_hot, ss_cold and ff_cold (-105.7, -107.9
-       and -108.0 dBc/Hz, and -108.2 at tt), the FM term 85 to 95% of it (the CI run of 5db3864),
+     - open; the phase estimate misses -108 dBc/Hz at ss_hot, ss_cold and ff_cold (-105.8, -107.9
+       and -108.0 dBc/Hz, and -108.2 at tt), the FM term 85 to 95% of it (the CI run of d384f23),
        listed in ``signoff/pending``
    * - DR5
      - Two current references in one series stack differ by 8 to 9% and slew the common mode
@@ -158,14 +158,14 @@ their oscillating averages.
        pair (4.1% of tank loading). The earlier tries are recorded with the design failures.
      - ``tuning`` bench (the FM model at VTUNE 0.9 V), project row ``tuning_gate`` at every corner
      - open; -116.1 dBc/Hz at ss_hot, -116.6 at tt, -118.2 at ss_cold and -120.8 at ff_cold with the FM model from the
-       oscillating circuit (the CI run of 5db3864), listed in ``signoff/pending``
+       oscillating circuit (the CI run of d384f23), listed in ``signoff/pending``
    * - DR14
      - 20 kohm in series with VTUNE gives 18 to 23 nV/rtHz on VT, about -108 dBc/Hz at ss_hot.
      - high
      - About 100 ohm with 20 pF on VT, the same second-harmonic isolation at the pin.
      - ``tuning`` bench (the FM model at VTUNE 0.9 V), project row ``tuning_vt``
      - fixed; -120.7 dBc/Hz at tt and -124.1 dBc/Hz at best with the FM model from the oscillating
-       circuit (the CI run of 5db3864)
+       circuit (the CI run of d384f23)
    * - DR15
      - The code nearest 2.44 GHz at 0.9 V kept 9.7 MHz above 2483.5 MHz at ss_cold.
      - high
@@ -248,7 +248,7 @@ noise or FM figure is an estimate.
      - ``make tones`` at tt and ss_hot against the FM model (``doc/tones.md``); ``phase`` bench
      - fixed; the model reads within 0.11 dB of the tones at tt and 0.88 dB at ss_hot
        (``make tones-check`` on abe30b1). The five largest sources lead with MN's channel noise at
-       the offset (12 to 20%) and the nbias kick device and sink diode (the CI run of 5db3864)
+       the offset (12 to 20%) and the nbias kick device and sink diode (the CI run of d384f23)
    * - DR23
      - The VBN and VBP steps of the tuning bench were read 5 to 25 ns after each edge, while the
        core gates follow them 6 to 8 ns behind.
@@ -258,8 +258,8 @@ noise or FM figure is an estimate.
        time grid, and read over the last 20 ns of 160 ns. The model fails when the reference
        drifts by more than 20% of a step or a step still moves by more than 5% at the end.
      - ``tuning`` and ``phase`` benches, ``tests/test_tuning.py``
-     - fixed; the steps still move by at most 0.53% of their size at the end and the reference
-       drifts by at most 13.9% of a step, both at ss_hot (the CI run of 5db3864)
+     - fixed; the steps still move by at most 0.44% of their size at the end and the reference
+       drifts by at most 13.9% of a step, both at ss_hot (the CI run of d384f23)
    * - DR24
      - Even with the right transfers the estimate misses -108 dBc/Hz at the slow corners. The
        tank common mode follows VBP about one to one at 1 MHz, Kvco at the operating point is
@@ -269,5 +269,5 @@ noise or FM figure is an estimate.
      - Quiet VBP and VBN at 1 MHz, a varactor bias that is not a fraction of VDD, and the ss_hot
        NMOS flicker term next. Not made yet.
      - ``phase_noise`` at every corner
-     - open; -105.7 dBc/Hz at ss_hot, -107.9 at ss_cold, -108.0 at ff_cold and -108.2 at tt (the
-       CI run of 5db3864), listed in ``signoff/pending``
+     - open; -105.8 dBc/Hz at ss_hot, -107.9 at ss_cold, -108.0 at ff_cold and -108.2 at tt (the
+       CI run of d384f23), listed in ``signoff/pending``

@@ -70,6 +70,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Whole-circuit counts read from the wrong plot.** The deck read the count outputs after `linearize`, whose new plot holds only the vectors it was given, so an 18-minute run ended without a count. The counts are now read before it.
 - **Gear integration at a 20 ps step.** The whole-circuit run put the tank 2.1% below a 4 ps run (tt, code 3: 2363 against 2414 MHz), enough to move the LO out of the band. The run now uses trapezoidal integration with a 20 ps ceiling, 0.7% below the 4 ps run (0.4% at 15 ps, which did not fit the CI time); the count is judged against the tank frequency of the same run, and the LO offset stays on the pending list.
 - **KLU solver in the whole-circuit run.** With KLU, about 1.4 times as fast, the whole-circuit run failed its first nanoseconds ("timestep too small" on EN, Newton steps of -1e6 V in the varactor model) at one corner or another with either integration method and with gmin at 1e-15 S. With the default sparse solver, 150 s runs at all four corners got past the start with both methods, so it stays. While this was chased, the tail node of the nbias sense pair turned out to be held by no device with EN low; an NMOS now holds it at VSS.
+- **Sign-off over an hour.** CI on 5db3864 took 81.9 minutes. The phase benches ran two ngspice processes each and held the cores for the first 25 minutes, so the whole-circuit runs, the longest single runs at 22 to 34 minutes, started 24 to 28 minutes in, and the code-0 count, a project row listed after the short mismatch samples, started at 49 minutes. Of each flag sample, 60% was a trip-point ramp that no row judges, and the loop, re-enable and calibration runs took the 4 ps ceiling of the frequency runs. The project rows now list the long runs first, CI runs one ngspice process per sign-off slot, the trip ramp is left to make sweep-trip, those three runs take an 8 ps ceiling (within 0.2 degrees, 0.001 of the swing ratio and 0.1% of the calibration levels of the 4 ps runs at ss_cold and ss_hot), and the whole-circuit run releases TRST_N at 45 ns (20 ns for code 0 at ff_cold) instead of 80 ns. CI on d384f23 took 50.4 minutes. Two cuts were not kept. FM steps on a 20 ps grid took half the time and stayed within 0.76 dB of the tones, but read the frequency transfers 0.1 to 0.2 dB low, which flatters a row met by 0.2 dB at tt. The start-up run at 8 ps doubled its ripple figure at ss_cold (0.26% against 0.13%), since the envelope takes the largest sample of each half cycle.
 - **Band bench printing the wrong code.** The loop that prints the model's table reused the name of the picked code, so the bench printed code 7 for a run made at code 2.
 
 - **Counter flow hold margin.** With setup and hold margins of 0.1 ns in the stock flow, the fast-corner hold slack (a removal check on the timer reset) came out at +0.092 ns after routing, against +0.107 ns estimated after the tree. Margins of 0.2 ns give +0.229 ns.
