@@ -267,7 +267,135 @@ noise or FM figure is an estimate.
        of VDD, gives -197 MHz/V of supply pushing.
      - high
      - Quiet VBP and VBN at 1 MHz, a varactor bias that is not a fraction of VDD, and the ss_hot
-       NMOS flicker term next. Not made yet.
+       NMOS flicker term next. Not made yet; the first planned change and its review are in the
+       next section.
      - ``phase_noise`` at every corner
      - open; -105.8 dBc/Hz at ss_hot, -107.9 at ss_cold, -108.0 at ff_cold and -108.2 at tt (the
        CI run of d384f23), listed in ``signoff/pending``
+
+Review of the phase-noise change
+--------------------------------
+
+The first change planned for DR24 was tried in the FM model's noise deck of the phase bench (the
+CI run of d384f23, with elements added at the top level; the core stays the stand-in taken from
+the oscillating circuit, so the figures are first-order estimates of the FM term in dBc/Hz):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - none
+     - -108.5
+     - -106.5
+     - -108.4
+     - -108.1
+   * - 20 pF more from VBP to VDD
+     -
+     - -101.3
+     -
+     -
+   * - 100 pF more from VBN to VSS
+     - -110.6
+     - -107.9
+     - -110.5
+     - -112.2
+   * - pbias error-pair degeneration halved
+     - -109.2
+     - -107.4
+     - -109.1
+     - -108.6
+   * - both of the last two
+     - -111.3
+     - -109.1
+     - -111.7
+     - -112.7
+   * - both, and the varactor's sensitivities scaled by 0.6
+     - -113.2
+     - -111.4
+     - -113.7
+     - -114.0
+
+More bypass on VBP makes the term worse, because it takes the common-mode loop's gain at 1 MHz
+away, and that loop holds the tank common mode against the other sources. The planned change
+was therefore: about 100 pF of MOS capacitance on VBN, the pbias error-pair degeneration halved
+for twice the loop gain, the varactor split into segments on staggered gate references that do
+not follow VDD, and the NMOS flicker term after that. The change and the plan, and nothing else,
+went to a separate review, which worked the cases below with hand sums and small runs of kit
+devices outside the project's netlists. None of the change is made, so every case is open and listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 18 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering run
+     - state
+   * - DR24-1
+     - 100 pF of MOS capacitance on VBN needs about 53 pC to reach the 0.94 V start level at
+       ss_cold. The reference can give about 0.1 mA, so VBN takes at least 0.7 us, against the
+       200 ns start-up limit, and relaxing it to class-C slows by the same factor.
+     - high
+     - Keep the small bypass on the dynamic-bias node and add a bounded fast charge from the EN
+       edge, or a reservoir precharged while EN is low; then check the relaxation.
+     - ``startup`` bench at ss_cold and ss_hot, run at least 1 us past t90
+     - open
+   * - DR24-2
+     - The change misses its own -111 dBc/Hz at ss_hot. The terms outside the FM term add up to
+       -114.1 dBc/Hz there, so the VBN and loop-gain tries give -107.9 dBc/Hz in total, and with
+       Kvco at 0.6 of today's -109.5 dBc/Hz.
+     - high
+     - Take the NMOS flicker term into the same change and find 2.5 dB more on the ss_hot FM term,
+       where VBP is still the largest node. State the goal for the whole estimate.
+     - ``phase`` bench at ss_hot, the planned project row ``phase_noise_margin``
+     - open
+   * - DR24-3
+     - From the kit's varactor equations at each corner's swing, gate references 0.2 V apart
+       bring the peak Kvco to 0.81 to 0.92 of today's, not 0.6. About 0.4 V apart is needed
+       (0.67 at best at ff), and then a band that tunes 200 MHz at ss_cold today tunes about
+       160 MHz, under 175 MHz.
+     - medium
+     - Set the stagger from the kit curve at each corner's swing, and enlarge the varactor by
+       about 25% with its Q cost in the tank budget if 0.4 V is used.
+     - ``band`` bench and ``make sweep-bands`` at every corner, ``phase`` bench
+     - open
+   * - DR24-4
+     - Supply pushing at tt, code 2: the part that does not come from the gate reference is +8.7,
+       +9.4 and -34.8 MHz/V at VTUNE 0.3, 0.9 and 1.5 V. A reference that moves 0.25 V a volt of
+       VDD (a PMOS diode) still gives -58 MHz/V at 1.5 V, so only one that moves under 0.16 V a
+       volt passes, which needs a self-biased reference with its own start-up circuit.
+     - medium
+     - A self-biased, supply-independent reference with a start-up device, always on within its
+       2 uA, and a start-up run for it.
+     - ``supply`` bench (pushing at 1.75 and 1.85 V), a VDD ramp with EN low at ss_cold and
+       ff_cold
+     - open
+   * - DR24-5
+     - Two poles alone give at least 70.5 degrees at a loop gain of 3, so today's 66 to 71
+       degrees already hold a third pole or a delay. Fitted models leave 9 to 48 degrees at a
+       gain of 6, with the crossover 1.7 to 2.1 times higher.
+     - medium
+     - Compensate the common-mode loop for the new crossover, or keep today's gain until the
+       loop bench shows margin.
+     - ``loops`` bench at every corner
+     - open
+   * - DR24-6
+     - Halving the degeneration raises the pair's transconductance only 1.53 times at 20 uA a side
+       (best gm/Id of 28 /V at ss_hot), so the noise-deck try overstates the loop-gain change.
+     - low
+     - State the pair current and resistors, and rerun the try at the gain they give.
+     - ``loops`` bench, noise deck at ss_hot
+     - open
+   * - DR24-7
+     - With DR24-1 unfixed, the start-up bench needs about 5 us and the whole-circuit bench about
+       2 us of simulated time, some 350 CPU-minutes against a 60-minute CI on 8 cores.
+     - medium
+     - Fixing DR24-1 removes it.
+     - ``startup`` and ``whole`` benches timed at ss_cold
+     - open

@@ -41,6 +41,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **FM transfers from a DC point.** The FM term took its transfers from .noise at the operating point with the bias nodes held at their oscillating averages, where MN and MP sit in saturation at a fraction of their class-C current. Against 1 MHz tones in steady oscillation at tt it read the tank common mode per VBN current at 2.25 kohm instead of 0.40 kohm and the frequency per VBP current 2.6 dB high, so its breakdown put the wrong sources first. The FM model now replaces MN and MP with a stand-in from current steps into the oscillating circuit (`frolc/tuning.py`), which reads within 0.11 dB of the tones at tt and 0.88 dB at ss_hot (`doc/tones.md`, make tones-check on commit abe30b1).
 - **Stand-in without the varactor's columns.** The first stand-in had columns for the core's own nodes only, so a tone into the varactor gates or VT moved the tank common mode 11 dB and 45 dB less in the model than in the tone runs: the varactor's voltages move the swing, and the swing moves the core's currents. The stand-in now has a column for the gate common mode and one for VT, from the steps of their held references, and reads both within 0.1 dB at tt.
 - **FM steps read too early at ss_hot.** Read over the last 15 ns of 80 ns, the NMOS source step still moved by 6.4% at ss_hot, where the swing settles with about 21 ns. The steps now run 160 ns and are read over the last 20 ns.
+- **More bypass on VBP.** In the FM model's noise deck at ss_hot (CI run of d384f23), 20 pF more from VBP to VDD took the FM term from -106.5 to -101.3 dBc/Hz and 50 pF to -98.2, because the bypass takes the common-mode loop's gain at 1 MHz away and that loop holds the tank common mode against the other sources. VBN takes the bypass instead (100 pF gave -107.9), which the review of the planned change found to slow the start-up past its limit (DR24-1).
 - **Saving the oscillator state.** `print all` printed every point and cut long vector names, so the state is written with `write` as a binary raw file. An `.ic` on BSIM4's internal body nodes is ignored, so they restart at 0 V, which costs about 1e-4 rad.
 - **Restart check over the pulse cycle.** The check read a 1.5 mrad jump, which was the integration error of the breakpoint cycle that every run shares. It now compares only the cycles before the first pulse.
 - **Linearity point at the ISF's maximum.** The largest h of TN, whose ISF is negative almost all round, lay near zero and gave a ratio of 2.056. The check now takes the largest |h| and the largest |h| at least a quarter cycle away.
