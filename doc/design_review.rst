@@ -322,10 +322,11 @@ the oscillating circuit, so the figures are first-order estimates of the FM term
 More bypass on VBP makes the term worse, because it takes the common-mode loop's gain at 1 MHz
 away, and that loop holds the tank common mode against the other sources. The planned change
 was therefore: about 100 pF of MOS capacitance on VBN, the pbias error-pair degeneration halved
-for twice the loop gain, the varactor split into segments on staggered gate references that do
+for more loop gain, the varactor split into segments on staggered gate references that do
 not follow VDD, and the NMOS flicker term after that. The change and the plan, and nothing else,
 went to a separate review, which worked the cases below with hand sums and small runs of kit
-devices outside the project's netlists. None of the change is made, so every case is open and listed in ``signoff/pending``.
+devices outside the project's netlists. None of the change is made, so every case but DR24-6
+is open and listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -391,7 +392,8 @@ devices outside the project's netlists. None of the change is made, so every cas
      - low
      - State the pair current and resistors, and rerun the try at the gain they give.
      - ``loops`` bench, noise deck at ss_hot
-     - open
+     - fixed in the record; the noise-deck tries halved the resistors themselves, so their
+       figures carry the gain that results, and only the plan's "twice the gain" was wrong
    * - DR24-7
      - With DR24-1 unfixed, the start-up bench needs about 5 us and the whole-circuit bench about
        2 us of simulated time, some 350 CPU-minutes against a 60-minute CI on 8 cores.
