@@ -346,7 +346,8 @@ is open and listed in ``signoff/pending``.
      - Keep the small bypass on the dynamic-bias node and add a bounded fast charge from the EN
        edge, or a reservoir precharged while EN is low; then check the relaxation.
      - ``startup`` bench at ss_cold and ss_hot, run at least 1 us past t90
-     - open
+     - open; with the bypass edited into the extracted nbias netlist, the start-up bench at
+       ss_cold saw no oscillation in 400 ns (``doc/failures.md``)
    * - DR24-2
      - The change misses its own -111 dBc/Hz at ss_hot. The terms outside the FM term add up to
        -114.1 dBc/Hz there, so the VBN and loop-gain tries give -107.9 dBc/Hz in total, and with
@@ -355,7 +356,8 @@ is open and listed in ``signoff/pending``.
      - Take the NMOS flicker term into the same change and find 2.5 dB more on the ss_hot FM term,
        where VBP is still the largest node. State the goal for the whole estimate.
      - ``phase`` bench at ss_hot, the planned project row ``phase_noise_margin``
-     - open
+     - open; the same try read -107.9 dBc/Hz in the phase bench at ss_hot, as the sum above
+       gave
    * - DR24-3
      - From the kit's varactor equations at each corner's swing, gate references 0.2 V apart
        bring the peak Kvco to 0.81 to 0.92 of today's, not 0.6. About 0.4 V apart is needed

@@ -42,6 +42,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Stand-in without the varactor's columns.** The first stand-in had columns for the core's own nodes only, so a tone into the varactor gates or VT moved the tank common mode 11 dB and 45 dB less in the model than in the tone runs: the varactor's voltages move the swing, and the swing moves the core's currents. The stand-in now has a column for the gate common mode and one for VT, from the steps of their held references, and reads both within 0.1 dB at tt.
 - **FM steps read too early at ss_hot.** Read over the last 15 ns of 80 ns, the NMOS source step still moved by 6.4% at ss_hot, where the swing settles with about 21 ns. The steps now run 160 ns and are read over the last 20 ns.
 - **More bypass on VBP.** In the FM model's noise deck at ss_hot (CI run of d384f23), 20 pF more from VBP to VDD took the FM term from -106.5 to -101.3 dBc/Hz and 50 pF to -98.2, because the bypass takes the common-mode loop's gain at 1 MHz away and that loop holds the tank common mode against the other sources. VBN takes the bypass instead (100 pF gave -107.9), which the review of the planned change found to slow the start-up past its limit (DR24-1).
+- **VBN bypass with more common-mode loop gain.** 100 pF of nfet_01v8 gate on VBN and the pbias error-pair degeneration halved, edited into copies of the extracted nbias and pbias netlists and their schematics (signoff sim on a working copy of 7ff7b64, not drawn). The phase bench at ss_hot read -107.9 dBc/Hz against -105.8 (FM term -108.5, NMOS flicker -122.3), with the nbias kick device, MN and the pbias error pair leading the FM sources. At ss_cold the start-up bench saw no oscillation in 400 ns, and the loop bench at ss_hot and ff_cold failed its settle check before the steps, since VBN now moves about 50 times slower. Not kept (DR24-1).
 - **Saving the oscillator state.** `print all` printed every point and cut long vector names, so the state is written with `write` as a binary raw file. An `.ic` on BSIM4's internal body nodes is ignored, so they restart at 0 V, which costs about 1e-4 rad.
 - **Restart check over the pulse cycle.** The check read a 1.5 mrad jump, which was the integration error of the breakpoint cycle that every run shares. It now compares only the cycles before the first pulse.
 - **Linearity point at the ISF's maximum.** The largest h of TN, whose ISF is negative almost all round, lay near zero and gave a ratio of 2.056. The check now takes the largest |h| and the largest |h| at least a quarter cycle away.
