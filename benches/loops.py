@@ -18,11 +18,11 @@ STOP = 440e-9
 def main():
     corner = spice.Corner()
     # Biased from the start, so the slow common-mode tail of a cold start has gone before the
-    # steps. 5 uA into the sense node offsets the sensed common mode by about 50 mV, and 1 uA
-    # into the current target moves the source node by about 23 mV.
+    # steps. 5 uA into the sense node offsets the sensed common mode by about 40 mV, and 4 uA
+    # into the current target moves the source node by about 14 mV.
     netlist = spice.vco_fixture(CODE, VTUNE, en_delay_ns=None, imbalance=0.1) + f"""
 icm 0 xv.vcm pwl(0 0 {CM_STEP} 0 {CM_STEP + 0.2e-9} 5u)
-ibias 0 xv.xnb.vtg pwl(0 0 {BIAS_STEP} 0 {BIAS_STEP + 0.2e-9} 1u)
+ibias 0 xv.xnb.vtg pwl(0 0 {BIAS_STEP} 0 {BIAS_STEP + 0.2e-9} 4u)
 """
     time, node = spice.record(corner, "loops", "frolc bias loops", netlist, ["tp", "tn", "xv.sn"], STOP * 1e9,
                               ceiling=CEILING)

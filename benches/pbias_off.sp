@@ -12,7 +12,7 @@ rmid ref vmid 300k
 cmid vmid 0 10p
 vtp tp 0 {vdd/2}
 vtn tn 0 {vdd/2}
-ikick vbp 0 pwl(0 30u 5n 30u 7n 0)
+ikick vbp 0 pwl(0 120u 5n 120u 7n 0)
 cgate vbp vdd 0.3p
 xpbias en vcm vmid vmid vbp tp tn vdd vss frolc_pbias
 

@@ -325,8 +325,8 @@ was therefore: about 100 pF of MOS capacitance on VBN, the pbias error-pair dege
 for more loop gain, the varactor split into segments on staggered gate references that do
 not follow VDD, and the NMOS flicker term after that. The change and the plan, and nothing else,
 went to a separate review, which worked the cases below with hand sums and small runs of kit
-devices outside the project's netlists. None of the change is made, so every case but DR24-6
-is open and listed in ``signoff/pending``.
+devices outside the project's netlists. The VBN bypass and the higher loop gain were then
+dropped for the change described in the next section, which closes DR24-1, DR24-5 and DR24-7.
 
 .. list-table::
    :header-rows: 1
@@ -346,8 +346,9 @@ is open and listed in ``signoff/pending``.
      - Keep the small bypass on the dynamic-bias node and add a bounded fast charge from the EN
        edge, or a reservoir precharged while EN is low; then check the relaxation.
      - ``startup`` bench at ss_cold and ss_hot, run at least 1 us past t90
-     - open; with the bypass edited into the extracted nbias netlist, the start-up bench at
-       ss_cold saw no oscillation in 400 ns (``doc/failures.md``)
+     - closed; with the bypass edited into the extracted nbias netlist, the start-up bench at
+       ss_cold saw no oscillation in 400 ns (``doc/failures.md``), and the change made keeps
+       VBN's bypass at its old time constant
    * - DR24-2
      - The change misses its own -111 dBc/Hz at ss_hot. The terms outside the FM term add up to
        -114.1 dBc/Hz there, so the VBN and loop-gain tries give -107.9 dBc/Hz in total, and with
@@ -355,9 +356,9 @@ is open and listed in ``signoff/pending``.
      - high
      - Take the NMOS flicker term into the same change and find 2.5 dB more on the ss_hot FM term,
        where VBP is still the largest node. State the goal for the whole estimate.
-     - ``phase`` bench at ss_hot, the planned project row ``phase_noise_margin``
+     - ``phase`` bench at ss_hot, the project row ``phase_noise_margin``
      - open; the same try read -107.9 dBc/Hz in the phase bench at ss_hot, as the sum above
-       gave
+       gave, and the change made reads -108.6 there (DR24-8)
    * - DR24-3
      - From the kit's varactor equations at each corner's swing, gate references 0.2 V apart
        bring the peak Kvco to 0.81 to 0.92 of today's, not 0.6. About 0.4 V apart is needed
@@ -387,7 +388,9 @@ is open and listed in ``signoff/pending``.
      - Compensate the common-mode loop for the new crossover, or keep today's gain until the
        loop bench shows margin.
      - ``loops`` bench at every corner
-     - open
+     - closed; the change made keeps the gain. With 1.5 and 2 times the gain, edited into
+       copies of the extracted bias blocks, the loop bench read 62 to 64 degrees at ss_hot and
+       ss_cold but failed its settle check there, from a slow tail after the common-mode step
    * - DR24-6
      - Halving the degeneration raises the pair's transconductance only 1.53 times at 20 uA a side
        (best gm/Id of 28 /V at ss_hot), so the noise-deck try overstates the loop-gain change.
@@ -402,4 +405,81 @@ is open and listed in ``signoff/pending``.
      - medium
      - Fixing DR24-1 removes it.
      - ``startup`` and ``whole`` benches timed at ss_cold
+     - closed with DR24-1
+
+Change made for the phase noise
+-------------------------------
+
+The change made instead keeps the bias loops as they were and lowers the noise they put on
+VBN and VBP:
+
+- nbias and pbias keep their topology, and every current and conductance in them is four
+  times the old value (widths, resistor widths and the MIMs on VBN, VBP, VTG and SNF). The
+  noise current of a bias device grows as the root of its current while the node impedances
+  fall as the current, so the noise on VBN and VBP at 1 MHz halves. Loop gains and the time
+  constants inside the blocks stay.
+- The varactor gate feeds go from 3.9 to 1.9 kohm and the NMOS gate resistor of the core from
+  20 to 10 kohm, since their own noise was a sixth and a tenth of the FM term at ss_hot once
+  the bias noise had fallen.
+- The current target of nbias rises by 5%, because the feeds take 9 to 11% of the tank loss
+  and left the swing at ss_hot 1.4% over its limit.
+
+On the extracted leaves (``signoff sim`` on the working tree before the change was committed;
+model estimates for the phase noise), the phase bench at ss_hot read -107.3 dBc/Hz with the
+bias blocks alone (FM term -109.3, NMOS flicker -113.2), -108.5 with the feeds and the gate
+resistor, and -108.6 with the current target (FM -110.5, NMOS flicker -115.5). tt, ss_cold and
+ff_cold read -112.3, -111.1 and -113.7 before the current target was raised. The swing at
+ss_hot was 0.618 V. The change and its figures went to a second review of the same kind, which
+checked the noise scaling, the supply current (about 3.5 mA at tt), the feed and gate-resistor
+values and the loop bench's new step, and found:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 18 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering run
+     - state
+   * - DR24-8
+     - The change misses the 3 dB margin at ss_hot. Without the FM term the terms there add
+       to -112.6 dBc/Hz, so -111 needs an FM term of -116, and the two FM parts the change
+       leaves alone (MN's channel noise and the 1 kohm VTUNE source) already give -114.2.
+       One more doubling of the bias blocks would cost about 1 mA and take the supply row to
+       its limit.
+     - high
+     - Stop scaling. Lower Kvco at the operating point (band pick or varactor arrangement) and
+       the NMOS flicker term.
+     - ``phase`` bench, ``phase_noise_margin`` row
+     - open
+   * - DR24-9
+     - The feeds and the gate resistor add 95 to 118 uS of loss at ss_hot (4.9 to 6.1% of the
+       tank), and the figures of the other rows were taken without them. The swing row's
+       margin falls from 9% to about 4%.
+     - medium
+     - Rerun swing at both VTUNE ends, loops, start-up and re-enable at every corner and the
+       phase bench at every corner with the whole change.
+     - the CI run that lands the change
+     - fixed; the current target was raised and every bench runs in CI on the whole change
+   * - DR24-10
+     - The new resistors are 4.05 to 4.31 times lower, not 4, and the kick resistor only 3.5
+       times, which lowers the kick-to-replica ratio by 4 to 8%. The NMOS flicker term moved
+       +3.2 dB and then -1.9 dB with changes that do not touch the core, more than the margin
+       of the phase row.
+     - medium
+     - Draw the kick resistor an exact quarter. Show that the flicker term converges in time
+       step, charge and cycle points, and give its spread.
+     - ``phase`` bench, a convergence run of the ISF
+     - open; the kick resistor is drawn at 294 against 1190 ohm. The flicker term follows a
+       shift of the differential ISF's zero crossing of about 0.08 rad against the NMOS
+       conduction, and its convergence is not shown
+   * - DR24-11
+     - Lower feeds cannot close ``tuning_gate``. The tank common mode reaches the gate common
+       mode at 1 MHz at 0.12 with the old feeds, 0.11 with the new ones and 0.105 with none,
+       since VGB's 50 pF is 3.2 kohm there.
+     - low
+     - Lower VGB's impedance at 1 MHz with more capacitance or a low-impedance reference.
+     - ``tuning`` bench
      - open

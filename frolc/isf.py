@@ -12,7 +12,8 @@ from frolc import measure as waveform
 
 # no point of gamma moved by more than 0.003 from 2 ps to 5 ps (tt, four points)
 STEP = 5e-12
-STATE_NS = 150.0
+# The biased start rings in the common-mode and current loops until about 200 ns at ss_hot.
+STATE_NS = 250.0
 KEPT = 10e-9                # end of the steady-state run written out
 RESTART_AHEAD = 5e-9        # the state is taken this long before the end of its run
 LEAD = 1.5e-9               # cycles before the first pulse, for the restart check

@@ -311,7 +311,7 @@ def core_half(pen, model, nf, rs, cc, rg, gate_metal, source_on_top, names):
 def frolc_core(layout):
     cell = layout.create_cell("frolc_core")
     pen = Pen(cell)
-    core_half(pen, "sky130_fd_pr__nfet_01v8", 8, (5.73, 1.9), 22, (0.35, 19.2), "m2", True,
+    core_half(pen, "sky130_fd_pr__nfet_01v8", 8, (5.73, 1.9), 22, (0.35, 9.6), "m2", True,
               {"drain": "tn", "bias": "vbn", "rail": "vss", "source": "sn"})
     core_half(pen.moved(mirror=True), "sky130_fd_pr__pfet_01v8", 32, (5.73, 1.9), 14, (1.41, 19.5), "m1", False,
               {"drain": "tp", "bias": "vbp", "rail": "vdd"})
@@ -564,9 +564,9 @@ def row(pen, model, w, l, islands, body):
     return tracks
 
 
-def single(pen, model, w, l, gate, drain, source, body):
-    """One finger drawn by mos, its buses brought out to met2 tracks on the left."""
-    device = mos(pen, model, w, l, 1, dummies=0)
+def single(pen, model, w, l, gate, drain, source, body, fingers=1):
+    """A device drawn by mos, its buses brought out to met2 tracks on the left."""
+    device = mos(pen, model, w, l, fingers, dummies=0)
     tracks = [(drain, device["drain"][1], device["drain"][3], device["drain"][2])]
     for net, key in ((gate, "gate"), (source, "source"), (body, "body")):
         box = device[key]
@@ -676,36 +676,36 @@ def frolc_nbias(layout):
     # enable
     floor.place(single, nfet, 0.42, 0.15, "en", "enb", "vss", "vss")
     floor.place(single, pfet, 0.84, 0.15, "en", "enb", "vdd", "vdd")
-    floor.place(single, pfet, 4, 0.15, "enb", "ref", "vdd", "vdd")
+    floor.place(single, pfet, 8, 0.15, "enb", "ref", "vdd", "vdd", 2)
     floor.place(single, nfet, 1, 0.15, "enb", "vbn", "vss", "vss")
     floor.place(single, nfet, 0.42, 0.15, "enb", "tl", "vss", "vss")
 
     # reference mirror: XPD and the odd XPMAX finger at the row ends, XPTL pairs centred
     pairs = ["vbn", "tl", "vbn", "vbn", "vbn", "tl", "vbn"]
     strips = ["pd", "pd"] + [net for drain in pairs for net in ("ref", drain)] + ["ref", "vbn", "vbn"]
-    floor.place(row, pfet + "_lvt", 4, 0.5, [(strips, ["pd"] * (len(strips) - 2) + ["vbn"])], "vdd")
+    floor.place(row, pfet + "_lvt", 8, 0.5, [(strips, ["pd"] * (len(strips) - 2) + ["vbn"])] * 2, "vdd")
 
     # sense pair, XSA XSB XSB XSA
-    floor.place(row, pfet + "_lvt", 4, 0.5,
-                [(["vss", "vss", "tl", "sd", "tl", "vss", "vss"], ["vss", "snf", "vtg", "vtg", "snf", "vss"])], "vdd")
+    floor.place(row, pfet + "_lvt", 8, 0.5,
+                [(["vss", "vss", "tl", "sd", "tl", "vss", "vss"], ["vss", "snf", "vtg", "vtg", "snf", "vss"])] * 2, "vdd")
 
     # sense mirror, XND and three XNS
-    floor.place(row, nfet + "_lvt", 4, 1,
-                [(["sd", "sd", "vss", "vbn", "vss", "vbn", "vbn"], ["sd", "sd", "sd", "sd", "sd", "vbn"])], "vss")
+    floor.place(row, nfet + "_lvt", 8, 1,
+                [(["sd", "sd", "vss", "vbn", "vss", "vbn", "vbn"], ["sd", "sd", "sd", "sd", "sd", "vbn"])] * 2, "vss")
 
     # replica and kick
-    floor.place(single, nfet, 2.5, 0.3, "vbn", "vbn", "sb", "vss")
-    floor.place(single, nfet, 5, 3, "vbn", "vkick", "sk", "vss")
+    floor.place(single, nfet, 5, 0.3, "vbn", "vbn", "sb", "vss", 2)
+    floor.place(single, nfet, 10, 3, "vbn", "vkick", "sk", "vss", 2)
 
-    floor.mims([(30, "vbn"), (20, "vtg"), (7, "snf")], "vss")
+    floor.mims([(60, "vbn"), (40, "vtg"), (14, "snf")], "vss")
 
     # resistors
-    floor.place(resistor, 0.35, 132, 6, ("pd", "vss"))
-    floor.place(resistor, 0.35, 296, 16, ("ref", "vtg"))
-    floor.place(resistor, 0.35, 34.5, 2, ("vtg", "vss"))
-    floor.place(resistor, 0.35, 21, 2, ("sn", "snf"))
-    floor.place(resistor, 0.69, 11.2, 2, ("sb", "vss"), 2.2)
-    floor.place(resistor, 2.85, 8, 2, ("sk", "vss"), 4.4)
+    floor.place(resistor, 1.41, 132, 6, ("pd", "vss"), 3.0)
+    floor.place(resistor, 1.41, 296, 16, ("ref", "vtg"), 3.0)
+    floor.place(resistor, 1.41, 36.3, 2, ("vtg", "vss"), 3.0)
+    floor.place(resistor, 1.41, 21, 2, ("sn", "snf"), 3.0)
+    floor.place(resistor, 2.85, 11.2, 2, ("sb", "vss"), 4.4)
+    floor.place(resistor, 5.73, 2.8, 2, ("sk", "vss"), 7.3)
 
     return floor.finish(["en", "sn", "vbn", "vkick", "vdd", "vss"])
 
@@ -725,32 +725,32 @@ def frolc_pbias(layout):
     floor.place(single, nfet + "_lvt", 1, 0.15, "enb", "tn", "vpre", "vss")
 
     # start-up kick
-    floor.place(single, pfet, 1, 0.15, "en", "vbp", "vdd", "vdd")
-    floor.place(single, pfet, 1, 0.15, "vbp", "vbp", "sr", "vdd")
+    floor.place(single, pfet, 4, 0.15, "en", "vbp", "vdd", "vdd")
+    floor.place(single, pfet, 4, 0.15, "vbp", "vbp", "sr", "vdd")
 
     # tail reference and mirror, XMTD and three XMT
-    floor.place(single, pfet, 1, 0.15, "enb", "tref", "vdd", "vdd")
+    floor.place(single, pfet, 4, 0.15, "enb", "tref", "vdd", "vdd")
     floor.place(single, nfet, 0.42, 0.15, "enb", "td", "vss", "vss")
-    floor.place(row, nfet, 2, 0.5,
+    floor.place(row, nfet, 8, 0.5,
                 [(["td", "td", "vss", "vtail", "vss", "vtail", "vtail"], ["td", "td", "td", "td", "td", "vtail"])], "vss")
 
     # PMOS mirror, XPM1 XPM2 XPM2 XPM1
-    floor.place(row, pfet, 2, 0.5,
+    floor.place(row, pfet, 8, 0.5,
                 [(["pm", "pm", "vdd", "vbp", "vdd", "pm", "pm"], ["pm"] * 6)], "vdd")
 
-    floor.mims([(22, "vbp")], "vdd")
+    floor.mims([(44, "vbp")], "vdd")
 
     # error pair, XM1 XM2 XM2 XM1 on three diffusions since their sources differ. It is placed
     # above the MIM, which would otherwise move out beside the row's width.
-    floor.place(row, nfet, 3, 0.5,
+    floor.place(row, nfet, 6, 0.5,
                 [(["d1", "d1", "pm", "d1", "pm", "d1"], ["d1"] + ["vcm"] * 4),
                  (["d2", "vbp"] * 4 + ["d2"], ["vmid"] * 8),
-                 (["d1", "pm", "d1", "pm", "d1", "d1"], ["vcm"] * 4 + ["d1"])], "vss")
+                 (["d1", "pm", "d1", "pm", "d1", "d1"], ["vcm"] * 4 + ["d1"])] * 2, "vss")
 
     # resistors
-    floor.place(res_pair, 0.69, 8.3, "d1", "d2", "vtail")
-    floor.place(resistor, 0.35, 47, 2, ("tref", "td"))
-    floor.place(resistor, 0.69, 6.1, 2, ("vdd", "sr"), 2.2)
+    floor.place(res_pair, 2.85, 8.3, "d1", "d2", "vtail", 4.4)
+    floor.place(resistor, 1.41, 47, 2, ("tref", "td"), 3.0)
+    floor.place(resistor, 2.85, 6.1, 2, ("vdd", "sr"), 4.4)
 
     return floor.finish(["en", "vcm", "vmid", "vpre", "vbp", "tp", "tn", "vdd", "vss"])
 
@@ -982,11 +982,11 @@ def frolc_varactor(layout):
     # the TN half is the TP half mirrored about the axis
     pen.box("m2", -99.9, 3.4, -FILTER_X - 46.5, 4.0)
     for side, tank in ((pen, "tp"), (pen.moved(mirror=True), "tn")):
-        # one 3 um piece, gate on its left head and vgb on its right one
-        res_high_po(side.moved(-25.8, 10.0, turn=True), 0.35, 3.0)
+        # one 1 um piece, gate on its left head and vgb on its right one
+        res_high_po(side.moved(-25.8, 10.0, turn=True), 0.35, 1.0)
         side.box("m1", -28.5, 9.825, -25.85, 10.175)
         side.box("m1", -28.5, 9.825, -27.9, array["top"])
-        side.box("m1", -22.3, 9.8, -21.5, 10.2)
+        side.box("m1", -24.5, 9.8, -21.5, 10.2)
         side.box("via", -21.975, 9.925, -21.825, 10.075)
         side.box("m2", -22.3, 3.4, -21.5, 10.2)
         plate = cap_mim_m3_1(side, 39.0, 39.0, -71.5, 5.0)

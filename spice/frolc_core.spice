@@ -12,8 +12,9 @@ xmp tp gp sp vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 m=32 ad=1.45 as=1.45 pd=10.5
 xccn tp gn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * 0.97 pF against about 0.25 pF of PMOS gate
 xccp tn gp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* 20 kohm: 8 ns with the gate node, far above the tank's 520 ohm
-xrgn gn vbn vss sky130_fd_pr__res_high_po w=0.35 l=19.2
+* 10 kohm: 4 ns with the gate node, far above the tank's 520 ohm. At 20 kohm its own
+* noise on the gate was a tenth of the FM term at ss_hot.
+xrgn gn vbn vss sky130_fd_pr__res_high_po w=0.35 l=9.6
 * 5 kohm: the larger PMOS gate node needs a lower resistance to keep the CM loop pole high
 xrgp gp vbp vss sky130_fd_pr__res_high_po w=1.41 l=19.5
 

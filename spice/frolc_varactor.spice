@@ -15,7 +15,7 @@ xr6 r1 vss vss sky130_fd_pr__res_high_po w=0.35 l=160
 * REFERENCE FILTERS
 * Gate oxide in the two outer columns of the capacitor grid, where 10 pF MIMs used to be.
 * VGB takes about 50 pF, the most the columns hold beside VMID. It is the far end of the gate
-* feeds, and at 1 MHz its 3.2 kohm adds to their 2 kohm of common mode. VMID takes about 13 pF,
+* feeds, and at 1 MHz its 3.2 kohm adds to their 1 kohm of common mode. VMID takes about 13 pF,
 * 40 kHz with 300 kohm.
 xrfg r4 vgb vss sky130_fd_pr__res_high_po w=0.35 l=320
 xcgw vss vgb vss vss sky130_fd_pr__nfet_01v8 w=25 l=8 m=30
@@ -38,10 +38,11 @@ xvn gn vt vss sky130_fd_pr__cap_var_lvt w=5 l=0.18 m=87
 * 3 pF, four times the varactor's largest capacitance, so the series loss of range stays under 20%
 xcp tp gp sky130_fd_pr__cap_mim_m3_1 w=39 l=39
 xcn tn gn sky130_fd_pr__cap_mim_m3_1 w=39 l=39
-* 3.9 kohm gate feeds hold the gate common mode to VGB up to about 10 MHz. Fed through the
-* 100 kohm first used, the gates followed the tank common mode through the 3 pF MIMs above
-* 0.4 MHz, and with it the flicker noise of the bias blocks, at the full Kvco. The feeds take
-* about 4.5% of the tank loss, and their own noise is now the largest term on the gates.
-xrbp vgb gp vss sky130_fd_pr__res_high_po w=0.35 l=3
-xrbn vgb gn vss sky130_fd_pr__res_high_po w=0.35 l=3
+* 1.9 kohm gate feeds tie the gates to VGB. Fed through the 100 kohm first used, the gates
+* followed the tank common mode through the 3 pF MIMs above 0.4 MHz, and with it the flicker
+* noise of the bias blocks, at the full Kvco. Now about a tenth of the tank common mode reaches
+* them at 1 MHz, set mostly by the 3.2 kohm of VGB's filter. The feeds take 9 to 11% of the
+* tank loss. At 3.9 kohm their own noise was a sixth of the FM term at ss_hot.
+xrbp vgb gp vss sky130_fd_pr__res_high_po w=0.35 l=1
+xrbn vgb gn vss sky130_fd_pr__res_high_po w=0.35 l=1
 .ends frolc_varactor

@@ -37,12 +37,17 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 - **FM terms added in power.** The first phase estimates added the FM terms of VT, the varactor gates, the core bias and the tank common mode as if independent, which gave -107.2 dBc/Hz at ss_hot. The tank common mode reaches the frequency directly (-34 to -50 MHz/V) and through the gate reference in phase, and the two add in amplitude. The tuning module now runs one noise analysis whose output is the sum of each node's voltage times its sensitivity, which gives -105.0 dBc/Hz of FM alone at ss_hot for the same circuit.
 - **Common part of the single-ended ISF.** A charge into one tank node is half common mode, and the common-mode loop restores the tank common mode over hundreds of ns, so that part of the injected phase had not settled at the 15 ns read. Through its DC term of -0.45 it put the NMOS flicker at -104 dBc/Hz at tt. The device terms now take the differential part of each node's ISF, and the common-mode path stays with the FM term.
-- **Phase noise at ss_hot (open).** The estimate misses -108 dBc/Hz at ss_hot, where the picked code runs at VTUNE 0.69 V with Kvco near 345 MHz/V and the tank common mode carries 66 nV/rtHz at 1 MHz from the thermal noise of a dozen bias resistors through the plant's gain. Three tries, estimated with the phase bench at ss_hot on the extracted core (signoff sim runs on the working tree before commit 621bd4b, the FM part with the correlated sum): the gate feeds and quieter bias above (kept, -105.0 dBc/Hz of FM); 1.9 kohm feeds (drawn and DRC clean, -105.8, 0.8 dB better at twice the feed loading, not kept); 1.9 kohm feeds with half the error-pair degeneration and 50 pF or 150 pF more on the gate reference, in a copy of the noise deck (-108.0 and -108.7 of FM alone, -107.1 and -107.7 with the device terms). No single source leads the rest: the bench's 1 kohm VT source, the two gate feeds and the nbias resistors each give 0.8 to 1.6 Hz/rtHz of the 5.6 Hz/rtHz of frequency noise left. The row needs a tank common mode that is quiet at 1 MHz.
+- **Phase noise at ss_hot, first tries.** The estimate missed -108 dBc/Hz at ss_hot, where the picked code runs at VTUNE 0.69 V with Kvco near 345 MHz/V and the tank common mode carries 66 nV/rtHz at 1 MHz from the thermal noise of a dozen bias resistors through the plant's gain. Three tries, estimated with the phase bench at ss_hot on the extracted core (signoff sim runs on the working tree before commit 621bd4b, the FM part with the correlated sum): the gate feeds and quieter bias above (kept, -105.0 dBc/Hz of FM); 1.9 kohm feeds (drawn and DRC clean, -105.8, 0.8 dB better at twice the feed loading, not kept); 1.9 kohm feeds with half the error-pair degeneration and 50 pF or 150 pF more on the gate reference, in a copy of the noise deck (-108.0 and -108.7 of FM alone, -107.1 and -107.7 with the device terms). No single source leads the rest: the bench's 1 kohm VT source, the two gate feeds and the nbias resistors each give 0.8 to 1.6 Hz/rtHz of the 5.6 Hz/rtHz of frequency noise left. The row needs a tank common mode that is quiet at 1 MHz.
 - **FM transfers from a DC point.** The FM term took its transfers from .noise at the operating point with the bias nodes held at their oscillating averages, where MN and MP sit in saturation at a fraction of their class-C current. Against 1 MHz tones in steady oscillation at tt it read the tank common mode per VBN current at 2.25 kohm instead of 0.40 kohm and the frequency per VBP current 2.6 dB high, so its breakdown put the wrong sources first. The FM model now replaces MN and MP with a stand-in from current steps into the oscillating circuit (`frolc/tuning.py`), which reads within 0.11 dB of the tones at tt and 0.88 dB at ss_hot (`doc/tones.md`, make tones-check on commit abe30b1).
 - **Stand-in without the varactor's columns.** The first stand-in had columns for the core's own nodes only, so a tone into the varactor gates or VT moved the tank common mode 11 dB and 45 dB less in the model than in the tone runs: the varactor's voltages move the swing, and the swing moves the core's currents. The stand-in now has a column for the gate common mode and one for VT, from the steps of their held references, and reads both within 0.1 dB at tt.
 - **FM steps read too early at ss_hot.** Read over the last 15 ns of 80 ns, the NMOS source step still moved by 6.4% at ss_hot, where the swing settles with about 21 ns. The steps now run 160 ns and are read over the last 20 ns.
 - **More bypass on VBP.** In the FM model's noise deck at ss_hot (CI run of d384f23), 20 pF more from VBP to VDD took the FM term from -106.5 to -101.3 dBc/Hz and 50 pF to -98.2, because the bypass takes the common-mode loop's gain at 1 MHz away and that loop holds the tank common mode against the other sources. VBN takes the bypass instead (100 pF gave -107.9), which the review of the planned change found to slow the start-up past its limit (DR24-1).
 - **VBN bypass with more common-mode loop gain.** 100 pF of nfet_01v8 gate on VBN and the pbias error-pair degeneration halved, edited into copies of the extracted nbias and pbias netlists and their schematics (signoff sim on a working copy of 7ff7b64, not drawn). The phase bench at ss_hot read -107.9 dBc/Hz against -105.8 (FM term -108.5, NMOS flicker -122.3), with the nbias kick device, MN and the pbias error pair leading the FM sources. At ss_cold the start-up bench saw no oscillation in 400 ns, and the loop bench at ss_hot and ff_cold failed its settle check before the steps, since VBN now moves about 50 times slower. Not kept (DR24-1).
+- **Phase noise at ss_hot, the bias blocks at four times the current.** After the VBN bypass, the FM model's noise deck (CI run of d384f23, copies of the extracted leaves with devices repeated in parallel) put the FM term at ss_hot at -108.3 dBc/Hz with pbias and the kick device at four times the current, and -109.3 with nbias too, against -106.5. The change was drawn and run with the phase bench at ss_hot (signoff sim on the working tree before it was committed): -107.3 dBc/Hz in total, FM -109.3 as the deck said, but the NMOS flicker term rose from -116.4 to -113.2, since the differential ISF's zero crossing moved by about 0.08 rad against the NMOS conduction. Kept, with the next two.
+- **Gate feeds and NMOS gate resistor halved.** With the bias noise down, the two 3.9 kohm varactor feeds and the 20 kohm NMOS gate resistor gave a sixth and a tenth of the FM term at ss_hot. At 1.9 and 10 kohm the phase bench at ss_hot read -108.5 dBc/Hz (FM -110.7, NMOS flicker -115.0), but the swing bench at ss_hot read 0.6085 V against 0.6 V, since the feeds take 9 to 11% of the tank loss. The nbias current target is now 5% higher, which gives 0.618 V and -108.6 dBc/Hz. The feeds also took tuning_gate at ss_hot from -116.1 to -119.2 dBc/Hz, still short of -120, where their own noise alone gives -119.4 to -120.4 (DR24-11). -111 dBc/Hz at ss_hot is not reached (DR24-8): MN's channel noise, the bench's VTUNE source and the NMOS flicker term are left.
+- **State of the FM steps not settled.** With the bias blocks at four times the current, the biased start rings in the common-mode and current loops until about 200 ns at ss_hot, so the FM steps restarted from the 150 ns state drifted by 105% of the NMOS source step and the bench stopped. The state now runs 250 ns.
+- **Loop bench step too small.** The current target's resistors are a quarter of their old value, so the 1 uA step moved the source node by 3.6 mV instead of 14.6 mV, and the drift left from the common-mode step (0.46 mV) failed the settle check at ss_hot and ss_cold. The step is now 4 uA.
+- **Wide bias fingers too far from their taps.** Drawn with 12 to 20 um fingers, the scaled nbias and pbias rows broke the latch-up rules (diffusion within 15 um of a tap) in 51 places. They are drawn with fingers of 6 to 10 um, twice as many.
 - **Saving the oscillator state.** `print all` printed every point and cut long vector names, so the state is written with `write` as a binary raw file. An `.ic` on BSIM4's internal body nodes is ignored, so they restart at 0 V, which costs about 1e-4 rad.
 - **Restart check over the pulse cycle.** The check read a 1.5 mrad jump, which was the integration error of the breakpoint cycle that every run shares. It now compares only the cycles before the first pulse.
 - **Linearity point at the ISF's maximum.** The largest h of TN, whose ISF is negative almost all round, lay near zero and gave a ratio of 2.056. The check now takes the largest |h| and the largest |h| at least a quarter cycle away.
