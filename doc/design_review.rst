@@ -472,9 +472,10 @@ values and the loop bench's new step, and found:
      - Draw the kick resistor an exact quarter. Show that the flicker term converges in time
        step, charge and cycle points, and give its spread.
      - ``phase`` bench, a convergence run of the ISF
-     - open; the kick resistor is drawn at 294 against 1190 ohm. The flicker term follows a
-       shift of the differential ISF's zero crossing of about 0.08 rad against the NMOS
-       conduction, and its convergence is not shown
+     - open; the kick resistor is no longer scaled but chosen from phase and swing runs at
+       ss_hot, at half the old value (``doc/failures.md``). The flicker term follows a shift of
+       the differential ISF's zero crossing of about 0.08 rad against the NMOS conduction, and
+       its convergence is not shown
    * - DR24-11
      - Lower feeds cannot close ``tuning_gate``. The tank common mode reaches the gate common
        mode at 1 MHz at 0.12 with the old feeds, 0.11 with the new ones and 0.105 with none,

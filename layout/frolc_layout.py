@@ -705,7 +705,7 @@ def frolc_nbias(layout):
     floor.place(resistor, 1.41, 36.3, 2, ("vtg", "vss"), 3.0)
     floor.place(resistor, 1.41, 21, 2, ("sn", "snf"), 3.0)
     floor.place(resistor, 2.85, 11.2, 2, ("sb", "vss"), 4.4)
-    floor.place(resistor, 5.73, 2.8, 2, ("sk", "vss"), 7.3)
+    floor.place(resistor, 5.73, 8, 2, ("sk", "vss"), 7.3)
 
     return floor.finish(["en", "sn", "vbn", "vkick", "vdd", "vss"])
 

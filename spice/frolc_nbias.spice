@@ -54,9 +54,12 @@ xnd sd sd vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=2 ad=2.32 as=2.32 pd=16.
 xns vbn sd vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * KICK
-* sinks the PMOS replica current in pbias at 0.6 of the NMOS replica current
-* 3 um long over 0.3 kohm: a short device with the same current from VBN 0.9 to 1.3 V had four
-* times the noise. The flicker noise of that device on VBP led the tank common mode at 1 MHz.
+* sinks the PMOS replica current in pbias
+* 3 um long: a short device with the same current from VBN 0.9 to 1.3 V had four times the
+* noise, and its flicker noise on VBP led the tank common mode at 1 MHz. 0.6 kohm under it, half
+* the old resistor: at the old ratio the common-mode loop, with its gain of 3, left
+* the tank 0.12 V over VMID at ss_hot, and the weaker kick leaves 0.09 V, 4% more swing and 1 dB
+* less phase noise there.
 xmk vkick vbn sk vss sky130_fd_pr__nfet_01v8 w=10 l=3 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrsk sk vss vss sky130_fd_pr__res_high_po w=5.73 l=2.8
+xrsk sk vss vss sky130_fd_pr__res_high_po w=5.73 l=8
 .ends frolc_nbias
