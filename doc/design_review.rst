@@ -358,7 +358,7 @@ dropped for the change described in the next section, which closes DR24-1, DR24-
        where VBP is still the largest node. State the goal for the whole estimate.
      - ``phase`` bench at ss_hot, the project row ``phase_noise_margin``
      - open; the same try read -107.9 dBc/Hz in the phase bench at ss_hot, as the sum above
-       gave, and the change made reads -108.6 there (DR24-8)
+       gave, and the change made reads -109.3 there (DR24-8)
    * - DR24-3
      - From the kit's varactor equations at each corner's swing, gate references 0.2 V apart
        bring the peak Kvco to 0.81 to 0.92 of today's, not 0.6. About 0.4 V apart is needed
@@ -423,13 +423,17 @@ VBN and VBP:
   the bias noise had fallen.
 - The current target of nbias rises by 5%, because the feeds take 9 to 11% of the tank loss
   and left the swing at ss_hot 1.4% over its limit.
+- After the review below, the kick resistor was set to half its old value, since a weaker kick
+  leaves the tank common mode nearer VMID (``doc/failures.md``).
 
 On the extracted leaves (``signoff sim`` on the working tree before the change was committed;
 model estimates for the phase noise), the phase bench at ss_hot read -107.3 dBc/Hz with the
 bias blocks alone (FM term -109.3, NMOS flicker -113.2), -108.5 with the feeds and the gate
 resistor, and -108.6 with the current target (FM -110.5, NMOS flicker -115.5). tt, ss_cold and
 ff_cold read -112.3, -111.1 and -113.7 before the current target was raised. The swing at
-ss_hot was 0.618 V. The change and its figures went to a second review of the same kind, which
+ss_hot was 0.618 V. With the kick resistor at half, the CI run of 5d02a79 reads -109.3 dBc/Hz
+at ss_hot (FM -111.5, NMOS flicker -116.1) and 0.634 V of swing there. The change and its
+figures, before the kick resistor was set, went to a second review of the same kind, which
 checked the noise scaling, the supply current (about 3.5 mA at tt), the feed and gate-resistor
 values and the loop bench's new step, and found:
 
