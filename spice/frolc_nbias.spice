@@ -29,7 +29,7 @@ xrsb sb vss vss sky130_fd_pr__res_high_po w=2.85 l=11.2
 xcb vbn vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 
 * CURRENT TARGET
-* 69k over 8.4k: 0.2 V at 1.8 V, the source node at about 1.1 mA of core current. The 9% more
+* 67k over 8.4k: 0.2 V at 1.8 V, the source node at about 1.1 mA of core current. The 9% more
 * tank loss of the gate feeds left the swing at ss_hot 1.4% over its limit at 1.05 mA.
 xra ref vtg vss sky130_fd_pr__res_high_po w=1.41 l=296
 xrt vtg vss vss sky130_fd_pr__res_high_po w=1.41 l=36.3
@@ -56,10 +56,10 @@ xns vbn sd vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 m=6 ad=2.32 as=2.32 pd=16
 * KICK
 * sinks the PMOS replica current in pbias
 * 3 um long: a short device with the same current from VBN 0.9 to 1.3 V had four times the
-* noise, and its flicker noise on VBP led the tank common mode at 1 MHz. 0.6 kohm under it, half
-* the old resistor: at the old ratio the common-mode loop, with its gain of 3, left
-* the tank 0.12 V over VMID at ss_hot, and the weaker kick leaves 0.09 V, 4% more swing and 1 dB
-* less phase noise there.
+* noise, and its flicker noise on VBP led the tank common mode at 1 MHz. The resistor under it is
+* half the old one. At a quarter the common-mode loop, with its gain of 3, left the tank 0.12 V
+* over VMID at ss_hot, and the weaker kick leaves 0.09 V, 4% more swing and 1 dB less phase
+* noise there.
 xmk vkick vbn sk vss sky130_fd_pr__nfet_01v8 w=10 l=3 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrsk sk vss vss sky130_fd_pr__res_high_po w=5.73 l=8
 .ends frolc_nbias

@@ -13,7 +13,7 @@ xoff vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 * current and conductance here is four times what the loop needs, so that VBP is quiet
 * at 1 MHz. More MIM on VBP at the old currents took the loop's gain away instead.
 xmr vbp vbp sr vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 0.75 kohm: the pair current drops across it too, which widens the loop's range on VBP
+* 0.8 kohm: the pair current drops across it too, which widens the loop's range on VBP
 xrsr vdd sr vss sky130_fd_pr__res_high_po w=2.85 l=6.1
 xcb vbp vdd sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
@@ -29,8 +29,9 @@ xmt vtail td vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=3 ad=2.32 as=2.32 pd=16
 xtoff td enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ERROR PAIR
-* 1 kohm degeneration sets the loop gain near 3 with the plant's gain of about 15. Twice that
-* gain left 41 degrees of margin at ss_hot. Long and wide for the flicker noise, which moved the
+* 1 kohm degeneration sets the loop gain near 3 with the plant's gain of about 15. At 1.5 and 2
+* times that gain the loop bench's settle check failed at ss_hot and ss_cold, from a slow tail
+* after the common-mode step. Long and wide for the flicker noise, which moved the
 * tank common mode at 1 MHz. At ss_cold the tail still sits near 55 mV, with XMT in triode.
 xm1 pm vcm d1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm2 vbp vmid d2 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
