@@ -388,9 +388,10 @@ dropped for the change described in the next section, which closes DR24-1, DR24-
      - Compensate the common-mode loop for the new crossover, or keep today's gain until the
        loop bench shows margin.
      - ``loops`` bench at every corner
-     - closed; the change made keeps the gain. With 1.5 and 2 times the gain, edited into
-       copies of the extracted bias blocks, the loop bench read 62 to 64 degrees at ss_hot and
-       ss_cold but failed its settle check there, from a slow tail after the common-mode step
+     - closed; the change made keeps the gain, and the loop bench reads 51.9 to 58.8 degrees.
+       1.5 and 2 times the gain, edited into copies of the extracted bias blocks, read 61 to 64
+       degrees at ss_hot and ss_cold but failed the settle check with the bench's old bias step,
+       and were not rerun with the new one
    * - DR24-6
      - Halving the degeneration raises the pair's transconductance only 1.53 times at 20 uA a side
        (best gm/Id of 28 /V at ss_hot), so the noise-deck try overstates the loop-gain change.

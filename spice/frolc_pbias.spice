@@ -29,9 +29,8 @@ xmt vtail td vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 m=3 ad=2.32 as=2.32 pd=16
 xtoff td enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ERROR PAIR
-* 1 kohm degeneration sets the loop gain near 3 with the plant's gain of about 15. At 1.5 and 2
-* times that gain the loop bench's settle check failed at ss_hot and ss_cold, from a slow tail
-* after the common-mode step. Long and wide for the flicker noise, which moved the
+* 1 kohm degeneration sets the loop gain near 3 with the plant's gain of about 15. Long and
+* wide for the flicker noise, which moved the
 * tank common mode at 1 MHz. At ss_cold the tail still sits near 55 mV, with XMT in triode.
 xm1 pm vcm d1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm2 vbp vmid d2 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 m=16 ad=1.74 as=1.74 pd=12.58 ps=12.58
