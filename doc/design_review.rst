@@ -389,9 +389,8 @@ dropped for the change described in the next section, which closes DR24-1, DR24-
        loop bench shows margin.
      - ``loops`` bench at every corner
      - closed; the change made keeps the gain, and the loop bench reads 51.9 to 58.8 degrees.
-       1.5 and 2 times the gain, edited into copies of the extracted bias blocks, read 61 to 64
-       degrees at ss_hot and ss_cold but failed the settle check with the bench's old bias step,
-       and were not rerun with the new one
+       1.5 times the gain on the drawn blocks reads 45.2 degrees at ss_hot and 48.1 at ss_cold,
+       for 0.6 dB of phase noise there, so more gain needs the loop compensated first
    * - DR24-6
      - Halving the degeneration raises the pair's transconductance only 1.53 times at 20 uA a side
        (best gm/Id of 28 /V at ss_hot), so the noise-deck try overstates the loop-gain change.

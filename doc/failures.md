@@ -44,7 +44,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **More bypass on VBP.** In the FM model's noise deck at ss_hot (CI run of d384f23), 20 pF more from VBP to VDD took the FM term from -106.5 to -101.3 dBc/Hz and 50 pF to -98.2, because the bypass takes the common-mode loop's gain at 1 MHz away and that loop holds the tank common mode against the other sources. VBN takes the bypass instead (100 pF gave -107.9), which the review of the planned change found to slow the start-up past its limit (DR24-1).
 - **VBN bypass with more common-mode loop gain.** 100 pF of nfet_01v8 gate on VBN and the pbias error-pair degeneration halved, edited into copies of the extracted nbias and pbias netlists and their schematics (signoff sim on a working copy of 7ff7b64, not drawn). The phase bench at ss_hot read -107.9 dBc/Hz against -105.8 (FM term -108.5, NMOS flicker -122.3), with the nbias kick device, MN and the pbias error pair leading the FM sources. At ss_cold the start-up bench saw no oscillation in 400 ns, and the loop bench at ss_hot and ff_cold failed its settle check before the steps, since VBN now moves about 50 times slower. Not kept (DR24-1).
 - **VBN reservoir precharged while EN is low.** For DR24-1, 100 pF of nfet_01v8 gate was switched onto VBN at the EN edge by a low-threshold transmission gate and precharged through 300 kohm from a ladder tap while EN was low (start-up runs at ss_cold and ff_cold on copies of the CI netlists of d384f23, with pbias and the kick at four times the current). From VDD/2 it reached 90% at ss_cold in 122 ns but with a ripple figure of 9.9%, and from 2/3 of VDD in 59.8 ns at ss_cold and 25.1 ns at ff_cold, but VBN was still 0.03 to 0.08 V from its level at 400 ns: the bias loop moves 100 pF by about 0.02 V in 100 ns, and no tap sits within 20 mV of the 0.98 to 1.04 V that VBN needs at every corner. A first gate of standard devices could not pass the charge at ss_cold. Not kept, so the loop bench would also have needed microseconds.
-- **More common-mode loop gain with the scaled blocks.** With the error-pair degeneration at 1/6 and 1/8 of the old value instead of 1/4, edited into copies of the extracted leaves, the noise deck gained 0.3 and 0.5 dB of FM at ss_hot, and the loop bench read 61 to 64 degrees at ss_hot and ss_cold, but failed its settle check there, where the source node still drifted by 13 to 17% of the bias step after the common-mode step. Those runs still had the 1 uA bias step, which the scaled blocks made too small (below), so the failure does not rule the higher gain out. Not kept, and not rerun with the 4 uA step.
+- **More common-mode loop gain with the scaled blocks.** With the error-pair degeneration at 1/6 and 1/8 of the old value instead of 1/4, edited into copies of the extracted leaves, the noise deck gained 0.3 and 0.5 dB of FM at ss_hot, and the loop bench read 61 to 64 degrees at ss_hot and ss_cold, but failed its settle check there, where the source node still drifted by 13 to 17% of the bias step after the common-mode step. Those runs still had the 1 uA bias step, which the scaled blocks made too small (below). Rerun on the blocks of 62bcb25 with the 4 uA step and 1.5 times the gain (signoff sim on a working copy), the loop bench passed its settle check but read 45.2 degrees at ss_hot and 48.1 at ss_cold against the 45-degree limit, while the phase bench at ss_hot gained 0.6 dB (-109.87 dBc/Hz). Not kept, since the gain needs a compensated loop first (DR24-5).
 - **Phase noise at ss_hot, the bias blocks at four times the current.** After the VBN bypass, the FM model's noise deck (CI run of d384f23, copies of the extracted leaves with devices repeated in parallel) put the FM term at ss_hot at -108.3 dBc/Hz with pbias and the kick device at four times the current, and -109.3 with nbias too, against -106.5. The change was drawn and run with the phase bench at ss_hot (signoff sim on the working tree before it was committed): -107.3 dBc/Hz in total, FM -109.3 as the deck said, but the NMOS flicker term rose from -116.4 to -113.2, since the differential ISF's zero crossing moved by about 0.08 rad against the NMOS conduction. Kept, with the next two.
 - **Gate feeds and NMOS gate resistor halved.** With the bias noise down, the two 3.9 kohm varactor feeds and the 20 kohm NMOS gate resistor gave a sixth and a tenth of the FM term at ss_hot. At 1.9 and 10 kohm the phase bench at ss_hot read -108.5 dBc/Hz (FM -110.7, NMOS flicker -115.0), but the swing bench at ss_hot read 0.6085 V against 0.6 V, since the feeds take 9 to 11% of the tank loss. The nbias current target is now 5% higher, which gives 0.618 V and -108.6 dBc/Hz. The feeds also took tuning_gate at ss_hot from -116.1 to -119.2 dBc/Hz, still short of -120, where their own noise alone gives -119.4 to -120.4 (DR24-11). -111 dBc/Hz at ss_hot is not reached (DR24-8): MN's channel noise, the bench's VTUNE source and the NMOS flicker term are left.
 - **Kick resistor at an exact quarter.** The second review found the scaled kick resistor 3.5 times lower instead of 4, so it was drawn at 294 ohm against 1190. CI on 96cd6b6 then read -108.25 dBc/Hz and a swing of 0.6108 V at ss_hot, against -108.58 and 0.6177 V at 362 ohm. The common-mode loop, at a gain of 3, corrects only part of the PMOS drive that the kick asks for, and the stronger kick left the tank 0.12 V over VMID at ss_hot. The phase and swing benches at ss_hot at 362, 454 and 588 ohm read -108.58, -108.92 and -109.30 dBc/Hz and 0.618, 0.625 and 0.634 V, with the start-up at ss_cold at 97.5, 100.4 and 104.5 ns. The kick now has 588 ohm, half the old resistor, which leaves the tank 0.09 V over VMID.
