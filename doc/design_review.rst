@@ -433,7 +433,7 @@ resistor, and -108.6 with the current target (FM -110.5, NMOS flicker -115.5). t
 ff_cold read -112.3, -111.1 and -113.7 before the current target was raised. The swing at
 ss_hot was 0.618 V. With the kick resistor at half, the CI run of 5d02a79 reads -109.3 dBc/Hz
 at ss_hot (FM -111.5, NMOS flicker -116.1) and 0.634 V of swing there. The change and its
-figures, before the kick resistor was set, went to a second review of the same kind, which
+figures, before the current target and the kick resistor were set, went to a second review of the same kind, which
 checked the noise scaling, the supply current (about 3.5 mA at tt), the feed and gate-resistor
 values and the loop bench's new step, and found:
 

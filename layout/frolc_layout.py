@@ -680,16 +680,16 @@ def frolc_nbias(layout):
     floor.place(single, nfet, 1, 0.15, "enb", "vbn", "vss", "vss")
     floor.place(single, nfet, 0.42, 0.15, "enb", "tl", "vss", "vss")
 
-    # reference mirror: XPD and the odd XPMAX finger at the row ends, XPTL pairs centred
+    # reference mirror, twice over: XPD and the odd XPMAX finger at the ends, XPTL pairs centred
     pairs = ["vbn", "tl", "vbn", "vbn", "vbn", "tl", "vbn"]
     strips = ["pd", "pd"] + [net for drain in pairs for net in ("ref", drain)] + ["ref", "vbn", "vbn"]
     floor.place(row, pfet + "_lvt", 8, 0.5, [(strips, ["pd"] * (len(strips) - 2) + ["vbn"])] * 2, "vdd")
 
-    # sense pair, XSA XSB XSB XSA
+    # sense pair, XSA XSB XSB XSA twice
     floor.place(row, pfet + "_lvt", 8, 0.5,
                 [(["vss", "vss", "tl", "sd", "tl", "vss", "vss"], ["vss", "snf", "vtg", "vtg", "snf", "vss"])] * 2, "vdd")
 
-    # sense mirror, XND and three XNS
+    # sense mirror, XND and three XNS, twice
     floor.place(row, nfet + "_lvt", 8, 1,
                 [(["sd", "sd", "vss", "vbn", "vss", "vbn", "vbn"], ["sd", "sd", "sd", "sd", "sd", "vbn"])] * 2, "vss")
 
@@ -740,7 +740,7 @@ def frolc_pbias(layout):
 
     floor.mims([(44, "vbp")], "vdd")
 
-    # error pair, XM1 XM2 XM2 XM1 on three diffusions since their sources differ. It is placed
+    # error pair, XM1 XM2 XM2 XM1 twice, on three diffusions each since their sources differ. It is placed
     # above the MIM, which would otherwise move out beside the row's width.
     floor.place(row, nfet, 6, 0.5,
                 [(["d1", "d1", "pm", "d1", "pm", "d1"], ["d1"] + ["vcm"] * 4),

@@ -50,6 +50,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Kick resistor at an exact quarter.** The second review found the scaled kick resistor 3.5 times lower instead of 4, so it was drawn at 294 ohm against 1190. CI on 96cd6b6 then read -108.25 dBc/Hz and a swing of 0.6108 V at ss_hot, against -108.58 and 0.6177 V at 362 ohm. The common-mode loop, at a gain of 3, corrects only part of the PMOS drive that the kick asks for, and the stronger kick left the tank 0.12 V over VMID at ss_hot. The phase and swing benches at ss_hot at 362, 454 and 588 ohm read -108.58, -108.92 and -109.30 dBc/Hz and 0.618, 0.625 and 0.634 V, with the start-up at ss_cold at 97.5, 100.4 and 104.5 ns. The kick now has 588 ohm, half the old resistor, which leaves the tank 0.09 V over VMID.
 - **State of the FM steps not settled.** With the bias blocks at four times the current, the biased start rings in the common-mode and current loops until about 200 ns at ss_hot, so the FM steps restarted from the 150 ns state drifted by 105% of the NMOS source step and the bench stopped. The state now runs 250 ns.
 - **Loop bench step too small.** The current target's resistors are a quarter of their old value, so the 1 uA step moved the source node by 3.6 mV instead of 14.6 mV, and the drift left from the common-mode step (0.46 mV) failed the settle check at ss_hot and ss_cold. The step is now 4 uA.
+- **Core PMOS gate slow to turn off.** With four times the MIM on VBP, the 1 um pull-up left VBP 331 mV under VDD at ss_cold 50 ns after EN fell (pbias_off row, 10 mV), so MP would still conduct while the clamp precharges the tank. The pull-up is now 4 um, and the row's bench sinks 120 uA from VBP before EN falls, the kick current of the scaled blocks.
 - **Wide bias fingers too far from their taps.** Drawn with 12 to 20 um fingers, the scaled nbias and pbias rows broke the latch-up rules (diffusion within 15 um of a tap) in 51 places. They are drawn with fingers of 6 to 10 um, twice as many.
 - **Saving the oscillator state.** `print all` printed every point and cut long vector names, so the state is written with `write` as a binary raw file. An `.ic` on BSIM4's internal body nodes is ignored, so they restart at 0 V, which costs about 1e-4 rad.
 - **Restart check over the pulse cycle.** The check read a 1.5 mrad jump, which was the integration error of the breakpoint cycle that every run shares. It now compares only the cycles before the first pulse.
