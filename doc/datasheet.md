@@ -13,7 +13,7 @@ The tables under Characteristics are generated from the sign-off run that they n
 | VTUNE | analog input | 0.3 to 1.5 V | varactor control; frequency rises with VTUNE |
 | BAND[2:0] | input | CMOS | band code, binary weighted, 0 is the highest band |
 | LOP, LON | output | rail to rail | buffered LO, 20 fF load each |
-| DIV16 | output | CMOS | LO divided by 16 |
+| DIV16 | output | CMOS, unbuffered | LO divided by 16, straight from the small output inverter of the last divide-by-2 stage, which also clocks the counter; 5 fF load |
 | TCLK | input | 32 MHz | tester clock |
 | TRST_N | input | CMOS | test logic reset, low active; its release starts a window |
 | TSHORT | input | CMOS | 1 selects the 2-cycle window, 0 the 1024-cycle window |
@@ -21,6 +21,8 @@ The tables under Characteristics are generated from the sign-off run that they n
 | COUNT[12:0] | output | CMOS | DIV16 edges counted in the window |
 | DONE | output | CMOS | COUNT and AMPLOW are valid |
 | AMPLOW | output | CMOS | 1 if the swing was below threshold at any TCLK edge of the window |
+
+The loads are those of the whole-circuit bench. DIV16 is to be buffered next to the macro: in a schematic run of the LO buffer and the divider chain at ss_cold (slow, -40 C, 1.62 V), a load much heavier than 5 fF kept DIV16 from reaching mid-supply, which stops the count.
 
 ## Corners
 
