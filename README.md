@@ -124,7 +124,7 @@ bash scripts/setup.sh && make whole    # main job: the whole circuit at tt; prin
 bash scripts/setup.sh && make test     # the tests: pytest for the measurement code, the models and the netlist merge, the counter's benches in Icarus
 ```
 
-`bash .ci/run` does both set-up and tests, draws and extracts the leaves, then runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. On a clean clone with an empty HOME it took 59.0 minutes on 8 cores (commit 5d02a79, 2026-12-26, 411 CPU-minutes), against the 30 minutes that CI aims at. The same run on the commit before it, whose circuits differ only in the kick resistor, took 52.3 minutes (357 CPU-minutes), and its ISF runs took 13% less CPU time for the same work, so the time varies by about that much between runs. The longest single runs are the whole-circuit transients, about 20 minutes at each corner and again for the code-0 count at ff_cold, and the phase bench, about 20 minutes a corner for its 72 ISF runs and eight FM steps. The sign-off run started its benches in the order of their first rows, so the project rows list their long runs first, and CI sets FROLC_JOBS=1 so that each sign-off slot runs one ngspice process. `frolc.toml` ended SIGNOFF OPEN (40 of 43 items of the spec check met, both planted faults of the configuration caught: an off-by-one window in the counter and a varactor sizing slip that the model's band cover must catch), the leaf configurations of the core, the bank, nbias and pbias SIGNOFF PASS (the planted faults of the core and the bank caught), and the varactor SIGNOFF OPEN on a listed Magic rule. The three open rows are phase_noise_margin, tuning_gate and startup_common_mode, each with at least three recorded tries in `doc/failures.md`. `make tones` (about 35 minutes) runs the 1 MHz tone injections of `doc/tones.md` and the FM model beside them at tt and ss_hot, and `make tones-check TONES=FOLDER` checks the model alone against tones recorded earlier. The long sweeps run with `make sweep-bands` (all eight codes at VTUNE 0.3 and 1.5 V, every corner; on the leaves of 621bd4b it read the model within 0.98% everywhere, recorded in the datasheet) and `make sweep-trip` (the flag's trip amplitude on a slow ramp, every corner); they use `signoff sim` on `sweeps/frolc_sweeps.toml`, which judges no row. The corner crossings of `doc/crossings.md` use `sweeps/crossings.toml`.
+`bash .ci/run` does both set-up and tests, draws and extracts the leaves, then runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. On a clean clone with an empty HOME it took 59.0 minutes on 8 cores (commit 5d02a79, 2026-12-26, 411 CPU-minutes), against the 30 minutes that CI aims at. The clean-clone run of 563528f, which changes only the datasheet, ended with the same verdicts in 93.3 minutes on 8 cores (2026-12-26, CPU time not recorded); the time is open as DR28 in `signoff/pending`. The same run on the commit before it, whose circuits differ only in the kick resistor, took 52.3 minutes (357 CPU-minutes), and its ISF runs took 13% less CPU time for the same work, so the time varies by about that much between runs. The longest single runs are the whole-circuit transients, about 20 minutes at each corner and again for the code-0 count at ff_cold, and the phase bench, about 20 minutes a corner for its 72 ISF runs and eight FM steps. The sign-off run started its benches in the order of their first rows, so the project rows list their long runs first, and CI sets FROLC_JOBS=1 so that each sign-off slot runs one ngspice process. `frolc.toml` ended SIGNOFF OPEN (40 of 43 items of the spec check met, both planted faults of the configuration caught: an off-by-one window in the counter and a varactor sizing slip that the model's band cover must catch), the leaf configurations of the core, the bank, nbias and pbias SIGNOFF PASS (the planted faults of the core and the bank caught), and the varactor SIGNOFF OPEN on a listed Magic rule. The three open rows are phase_noise_margin, tuning_gate and startup_common_mode, each with at least three recorded tries in `doc/failures.md`. `make tones` (about 35 minutes) runs the 1 MHz tone injections of `doc/tones.md` and the FM model beside them at tt and ss_hot, and `make tones-check TONES=FOLDER` checks the model alone against tones recorded earlier. The long sweeps run with `make sweep-bands` (all eight codes at VTUNE 0.3 and 1.5 V, every corner; on the leaves of 621bd4b it read the model within 0.98% everywhere, recorded in the datasheet) and `make sweep-trip` (the flag's trip amplitude on a slow ramp, every corner); they use `signoff sim` on `sweeps/frolc_sweeps.toml`, which judges no row. The corner crossings of `doc/crossings.md` use `sweeps/crossings.toml`.
 
 ## Layout of the repository
 
